@@ -18,6 +18,7 @@ Xb qd qdb qdi qdbi loop_break
 
 .ac dec 100 1meg 10g
 .control
+set num_threads=1
 run
 wrdata c0_loop.txt v(qd)-v(qdb)
 .endc

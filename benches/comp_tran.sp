@@ -29,6 +29,7 @@ xlp clkb clk vddb vddb sg13_lv_pmos w=1.12u l=0.13u
 
 .options method=gear reltol=1e-4
 .control
+set num_threads=1
 set tper = 62.266e-9
 
 * rest levels and small-signal gain

@@ -54,6 +54,7 @@ vtia_t tia_t 0 0.4
 itest 0 xdrv_t dc 0 ac {test_i}
 
 .control
+set num_threads=1
 set noaskquit
 let period = 1/16.06e6
 let t_kick = 20e-9 + 3*period

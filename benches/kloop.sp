@@ -22,6 +22,7 @@ Xb qd qdb qdi qdbi loop_break
 
 .ac lin 1 16.0606meg 16.0606meg
 .control
+set num_threads=1
 run
 let loop = v(qd)-v(qdb)
 let k = mag(loop)

@@ -9,12 +9,13 @@ Xh vdd ibias clk core_harness
 Ven enp 0 {vdd}
 Ren enp en 1k
 Xdut vdd 0 ibias en xdrv xsns clk figxtal
-Xq xdrv xsns xtal_board kick={ipreset*1.7145e6} tkick=100n
+Xq xdrv xsns xtal ipreset={ipreset} tkick=100n
 
 .tran 0.1n 10u 0 0.1n
 .control
-save i(v.xq.xq.vkick) v(clk)
+set num_threads=1
+save i(v.xq.vm) v(clk)
 run
-wrdata osc.txt i(v.xq.xq.vkick) v(clk)
+wrdata osc.txt i(v.xq.vm) v(clk)
 .endc
 .end

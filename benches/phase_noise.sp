@@ -23,6 +23,7 @@ L3 m1 m2 22.05m
 C3 m2 pb 0.5f
 
 .control
+set num_threads=1
 tran 0.1n 3u
 wrdata phase_noise_drive.txt v(xdrv)
 ac lin 1 16.0606meg 16.0606meg

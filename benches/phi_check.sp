@@ -15,18 +15,19 @@ Xo vdd ibias en clk qdi qdbi qd qdb pa n1 openloop dxl={dxl}
 * closed loop, own supply
 Xhc vddc ibiasc clkc core_harness
 Xdut vddc 0 ibiasc en xdrvc xsnsc clkc figxtal
-Xq xdrvc xsnsc xtal_board kick={ipreset*1.7145e6} tkick=100n
+Xq xdrvc xsnsc xtal ipreset={ipreset} tkick=100n
 
 .tran 0.1n 3u 0 0.1n
 .control
-save v(qdi) v(qdbi) v(qd) v(qdb) v(n1) v(pa) i(v.xq.xq.vkick) v(xq.xq.n1) v(xq.xq.n3)
+set num_threads=1
+save v(qdi) v(qdbi) v(qd) v(qdb) v(n1) v(pa) i(v.xq.vm) v(xq.n1) v(xq.n4)
 alterparam dxl=1f
 reset
 run
-wrdata phi_plain.txt v(qdi)-v(qdbi) v(qd)-v(qdb) (v(pa)-v(n1))/6.14 i(v.xq.xq.vkick) v(xq.xq.n1)-v(xq.xq.n3)
+wrdata phi_plain.txt v(qdi)-v(qdbi) v(qd)-v(qdb) (v(pa)-v(n1))/6.14 i(v.xq.vm) v(xq.n1)-v(xq.n4)
 alterparam dxl=34n
 reset
 run
-wrdata phi_dx.txt v(qdi)-v(qdbi) v(qd)-v(qdb) (v(pa)-v(n1))/6.14 i(v.xq.xq.vkick) v(xq.xq.n1)-v(xq.xq.n3)
+wrdata phi_dx.txt v(qdi)-v(qdbi) v(qd)-v(qdb) (v(pa)-v(n1))/6.14 i(v.xq.vm) v(xq.n1)-v(xq.n4)
 .endc
 .end

@@ -14,12 +14,13 @@ Ren enp en 1k
 Vload vload 0 {vdd}
 Xload load clk vload 0 sg13g2_inv_1
 Xdut vdd 0 ibias en xdrv xsns clk figxtal
-Xq xdrv xsns xtal_board kick={0.5u*1.7145e6} tkick=10u
+Xq xdrv xsns xtal ipreset=0.5u tkick=10u
 
 .tran 0.1n 18u 0 0.1n
 .control
-save i(v.xq.xq.vkick) v(xdut.vtia) v(xdut.qd) v(xdut.qdb) v(xdut.xbias.pg) v(xdut.xbias.nd) v(xdut.xdrv.level)
+set num_threads=1
+save i(v.xq.vm) v(xdut.xcore.vtia) v(xdut.xcore.qd) v(xdut.xcore.qdb) v(xdut.xcore.xbias.pg) v(xdut.xcore.xbias.nd) v(xdut.xcore.xdrv.level)
 run
-wrdata powerup.txt i(v.xq.xq.vkick) v(xdut.vtia) v(xdut.qd) v(xdut.qdb) v(xdut.xbias.pg) v(xdut.xdrv.level)
+wrdata powerup.txt i(v.xq.vm) v(xdut.xcore.vtia) v(xdut.xcore.qd) v(xdut.xcore.qdb) v(xdut.xcore.xbias.pg) v(xdut.xcore.xdrv.level)
 .endc
 .end

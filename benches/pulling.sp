@@ -12,6 +12,7 @@ Xo vdd ibias en clk qdi qdbi qd qdb pa n1 openloop dxl={dxl}
 
 .tran 0.1n 3u 0 0.1n
 .control
+set num_threads=1
 save v(qdi) v(qdbi) v(qd) v(qdb) v(n1) v(pa)
 alterparam dxl=1f
 reset

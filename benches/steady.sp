@@ -9,22 +9,23 @@ Xh vdd ibias clk core_harness
 Ven enp 0 {vdd}
 Ren enp en 1k
 Xdut vdd 0 ibias en xdrv xsns clk figxtal
-Xq xdrv xsns xtal_board kick={ipreset*1.7145e6} tkick=100n
+Xq xdrv xsns xtal ipreset={ipreset} tkick=100n
 
 .tran 0.1n 3u 0 0.1n
 .control
-save i(v.xq.xq.vkick) v(clk) i(v.xh.vsup) v(xq.xq.n1) v(xq.xq.n3) v(xdut.vtia) v(xdut.xtia.xamp.a)
+set num_threads=1
+save i(v.xq.vm) v(clk) i(v.xh.vsup) v(xq.n1) v(xq.n4) v(xdut.xcore.vtia) v(xdut.xcore.xtia.xamp.a)
 alterparam ipreset=45u
 reset
 run
-wrdata steady_low.txt i(v.xq.xq.vkick) v(clk) i(v.xh.vsup) v(xq.xq.n1)-v(xq.xq.n3) v(xdut.vtia) v(xdut.xtia.xamp.a)
+wrdata steady_low.txt i(v.xq.vm) v(clk) i(v.xh.vsup) v(xq.n1)-v(xq.n4) v(xdut.xcore.vtia) v(xdut.xcore.xtia.xamp.a)
 alterparam ipreset=90u
 reset
 run
-wrdata steady_middle.txt i(v.xq.xq.vkick) v(clk) i(v.xh.vsup) v(xq.xq.n1)-v(xq.xq.n3) v(xdut.vtia) v(xdut.xtia.xamp.a)
+wrdata steady_middle.txt i(v.xq.vm) v(clk) i(v.xh.vsup) v(xq.n1)-v(xq.n4) v(xdut.xcore.vtia) v(xdut.xcore.xtia.xamp.a)
 alterparam ipreset=160u
 reset
 run
-wrdata steady_high.txt i(v.xq.xq.vkick) v(clk) i(v.xh.vsup) v(xq.xq.n1)-v(xq.xq.n3) v(xdut.vtia) v(xdut.xtia.xamp.a)
+wrdata steady_high.txt i(v.xq.vm) v(clk) i(v.xh.vsup) v(xq.n1)-v(xq.n4) v(xdut.xcore.vtia) v(xdut.xcore.xtia.xamp.a)
 .endc
 .end

@@ -1,65 +1,55 @@
-tia loop gain, input impedance and transimpedance with the crystal and the real neighbours
-.include ip/xo_tia.sp
+tia_loop: tia loop gain through the fb port with the core around it, rin and z_t at fs
 .include benches/xtal.sp
+.include benches/harness.sp
+.include benches/probe.sp
+.include ip/figxtal.sp
+.param tian_v=0 tian_i=0 qac=0
 
-vsup vdd 0 {vdd}
-ven en 0 {vdd}
-iref vdd ibias 10u
-rref vdd ibias 10meg
-xbias vdd 0 ibias en ib_tia ib_drv ib_comp xo_bias
+xh vdd ibias clk core_harness
+ven enp 0 {vdd}
+ren enp en 1k
 
-* loop opened between the amplifier output and the feedback network
-xamp vdd 0 en ib_tia xsns vtia xo_tia_amp
-vinject fb vtia dc 0 ac 0
-iinject 0 fb dc 0 ac 0
-xfb xsns fb 0 xo_tia_fb
-
-* crystal, sensed where it enters the xsns pad
-xq xdrv xsns_pin xtal_board
-vsense xsns_pin xsns dc 0
-
-* driver at rest with its cn on xsns, inputs from a bench source through 1 kohm
-xdrv vdd 0 en ib_drv qdi qdbi xdrv xsns xo_drv
-vqd qds 0 dc {vdd/2} ac 0
-vqdb qdbs 0 dc {vdd/2} ac 0 180
+* loop opened between the feedback network and xsns; the driver inputs are
+* apart from the comparator, at rest through 1 kohm, and a replica driver loads qd and qdb
+xc vdd 0 ibias en xdrv xsns clk fbn vtia vtia qd qdb qdi qdbi figxtal_core
+xp fbn xsns loop_probe
+vqd qds 0 dc {vdd/2} ac {qac/2}
+vqdb qdbs 0 dc {vdd/2} ac {-qac/2}
 rqd qds qdi 1k
 rqdb qdbs qdbi 1k
+xrref vdd ibrep ref_mirror
+xrep vdd 0 vdd ibrep qd qdb xrep xsrep xo_drv
+xqrep xrep xsrep xtal
+rsrep xsrep 0 45
 
-* comparator on vtia
-xcomp vdd 0 en ib_comp vtia q qd qdb xo_comp
-xbuf vdd 0 q clk xo_buf
+* crystal, sensed where it enters the xsns pad
+xq xdrv xsns_pin xtal
+vsense xsns_pin xsns dc 0
 
 .control
+set num_threads=1
 op
 let vin = v(xsns)
 let vout = v(vtia)
-let vgate = v(xamp.a)
-let isupply = -i(vsup)*1e6
+let isupply = -i(v.xh.vsup)*1e6
 echo "vin_dc = $&vin"
 echo "vout_dc = $&vout"
-echo "follower_gate_dc = $&vgate"
 echo "supply_ua = $&isupply"
 
-* tian's method: voltage then current injection
-alter vinject acmag=1
+alterparam tian_v=1
+reset
 ac dec 50 1meg 10g
-alter vinject acmag=0
-alter iinject acmag=1
+alterparam tian_v=0
+alterparam tian_i=1
+reset
 ac dec 50 1meg 10g
-let loop = -1/(1-1/(2*(ac1.i(vinject)*ac2.v(fb)-ac1.v(fb)*ac2.i(vinject))+ac1.v(fb)+ac2.i(vinject)))
-let loop_db = db(loop)
-let loop_deg = cph(loop)*180/pi
-let margin = 180+loop_deg
-meas ac unity when loop_db=0 fall=last
-meas ac last_margin_deg find margin at=unity
-meas ac dc_loop_db find loop_db at=1e6
-wrdata tia_loop.txt loop
+wrdata tia_loop.txt ac1.v(xsns) ac1.i(v.xp.vtian) ac2.v(xsns) ac2.i(v.xp.vtian)
 
-* closed loop at the crystal frequency, driven through the driver
-alter iinject acmag=0
-alter vqd acmag=0.5
-alter vqdb acmag=0.5
-ac lin 1 16.06meg 16.06meg
+* rin and z_t at fs, driven through the driver
+alterparam tian_i=0
+alterparam qac=1
+reset
+ac lin 1 16.0606meg 16.0606meg
 let zin = v(xsns)/i(vsense)
 let zt = -v(vtia)/i(vsense)
 let rin = real(zin)
@@ -69,6 +59,6 @@ let ztdeg = cph(zt)*180/pi
 echo "rin_ohm = $&rin"
 echo "xin_ohm = $&xin"
 echo "zt_ohm = $&ztmag"
-echo "zt_phase_deg = $&ztdeg"
+echo "z_t_deg = $&ztdeg"
 .endc
 .end

@@ -1,28 +1,29 @@
-* bvd crystal with pin parasitics, bench use only
-* kick: step source in series with each motional capacitor; I0 * 1.714 Mohm
-* presets the base-tone current after the operating point.
+* bvd crystal with its pins, for benches only
+* ipreset sets the base-tone current after the operating point, by a step of
+* ipreset sqrt(lm/cm) in series with cn; an initial condition on ln would need uic.
+* the pulling and loop benches tune lm and cm to fs at 10 uH and open the branches with cm=c3=1e-24.
+.subckt xtal xdrv xsns params: rm=6.14 lm=16.99m cm=5.78f c0=1.65p r3=52.33 l3=22.05m c3=0.5f
++ rpin=0.3 lpin=1.5n cpin=1p dxl=1f ipreset=0 tkick=100n acm=0
 
-.subckt xtal_pin pad pkg
-Rpin pad mid 0.3
-Lpin mid pkg 1.5n
-Cpkg pkg 0 1p
-.ends
+* pins
+rpa xdrv ma {rpin}
+lpa ma pa {lpin}
+cpa pa 0 {cpin}
+rpb xsns mb {rpin}
+lpb mb pb {lpin}
+cpb pb 0 {cpin}
+c0 pa pb {c0}
 
-* fundamental 16.06 MHz and third overtone 47.93 MHz
-.subckt xtal_bvd a b params: kick=0 tkick=100n kick3=0
-C0 a b 1.65p
-Rn a n1 6.14
-Ln n1 n2 16.99m
-Cn n2 n3 5.78f
-Vkick n3 b pwl(0 0 {tkick} 0 {tkick+1n} {kick})
-R3 a m1 52.33
-L3 m1 m2 22.05m
-C3 m2 m3 0.5f
-Vkick3 m3 b pwl(0 0 {tkick} 0 {tkick+1n} {kick3})
-.ends
+* base tone, with an optional series reactance
+rn pa n1 {rm}
+vm n1 n2 dc 0 ac {acm}
+ln n2 n3 {lm}
+cn n3 n4 {cm}
+vkick n4 n5 pwl(0 0 {tkick} 0 {tkick+1n} {ipreset*sqrt(lm/cm)})
+ldx n5 pb {dxl}
 
-.subckt xtal_board xdrv xsns params: kick=0 tkick=100n kick3=0
-Xpa xdrv pa xtal_pin
-Xpb xsns pb xtal_pin
-Xq pa pb xtal_bvd kick={kick} tkick={tkick} kick3={kick3}
-.ends
+* third overtone
+r3 pa m1 {r3}
+l3 m1 m2 {l3}
+c3 m2 pb {c3}
+.ends xtal

@@ -1,14 +1,22 @@
 .subckt figxtal vdd vss ibias en xdrv xsns clk
-Xbias vdd vss ibias en ib_tia ib_drv ib_comp xo_bias
-Xtia vdd vss en ib_tia xsns vtia xo_tia
-Xcomp vdd vss en ib_comp vtia q qd qdb xo_comp
-Xdrv vdd vss en ib_drv qd qdb xdrv xsns xo_drv
-Xbuf vdd vss q clk xo_buf
+* ports: vdd vss supply, ibias en in, xdrv out, xsns in, clk out
+xcore vdd vss ibias en xdrv xsns clk xsns vtia vtia qd qdb qd qdb figxtal_core
+.ends figxtal
+
+* the loop points stay apart here so that a bench can open the loop at any of
+* them; figxtal joins each pair (fb to xsns, vcmp to vtia, qdi/qdbi to qd/qdb)
+.subckt figxtal_core vdd vss ibias en xdrv xsns clk fb vtia vcmp qd qdb qdi qdbi
+* ports: vdd vss supply, ibias en in, xdrv out, xsns in, clk out, fb vtia vcmp qd qdb qdi qdbi loop points
+xbias vdd vss ibias en ib_tia ib_drv ib_comp xo_bias
+xtia vdd vss en ib_tia xsns fb vtia xo_tia
+xcomp vdd vss en ib_comp vcmp q qd qdb xo_comp
+xdrv vdd vss en ib_drv qdi qdbi xdrv xsns xo_drv
+xbuf vdd vss q clk xo_buf
 
 * pad and route loads
-XCpd xdrv vss cparasitic c=150f
-XCps xsns vss cparasitic c=150f
-XCwt vtia vss cparasitic c=10f
-XCwq qd vss cparasitic c=5f
-XCwb qdb vss cparasitic c=5f
-.ends
+xcpd xdrv vss cparasitic c=150f
+xcps xsns vss cparasitic c=150f
+xcwt vtia vss cparasitic c=10f
+xcwq qd vss cparasitic c=5f
+xcwb qdb vss cparasitic c=5f
+.ends figxtal_core

@@ -1,6 +1,7 @@
-.subckt xo_tia vdd vss en ib xsns vtia
+.subckt xo_tia vdd vss en ib xsns fb vtia
+* ports: vdd vss supply, en ib in, xsns in, fb feedback end (joined to xsns above), vtia out
 xamp vdd vss en ib xsns vtia xo_tia_amp
-xfb xsns vtia vss xo_tia_fb
+xfb fb vtia vss xo_tia_fb
 .ends xo_tia
 
 * the feedback network is a cell of its own so that the loop bench can open the loop

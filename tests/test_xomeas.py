@@ -248,3 +248,27 @@ def test_phase_margin_without_crossing_fails():
     frequency = np.logspace(6, 10, 101)
     with pytest.raises(xomeas.MeasureError):
         xomeas.phase_margin_deg(frequency, 0.5 * np.ones(101) + 0j)
+
+
+def probe_runs(gm, y_back, y_out):
+    total = y_back + y_out + gm
+    return y_out / total, -y_back * y_out / total, 1 / total, (gm + y_out) / total
+
+
+def test_tian_loop_of_a_loaded_transconductor():
+    y_back, y_out = 1e-3 + 2e-4j, 2e-3
+    loop = xomeas.tian_loop(*probe_runs(0.01, y_back, y_out))
+    assert loop == pytest.approx(0.01 / (y_back + y_out), rel=1e-9)
+    assert abs(loop) == pytest.approx(3.3, rel=0.02)
+
+
+def test_tian_loop_sign_follows_the_feedback():
+    loop = xomeas.tian_loop(*probe_runs(-0.01, 1e-3, 2e-3))
+    assert loop.real == pytest.approx(-0.01 / 3e-3, rel=1e-9)
+
+
+def test_read_tian_needs_four_vectors(tmp_path):
+    rows = [f"{f:.6e} 1 0 {f:.6e} 0 0 {f:.6e} 1 0\n" for f in np.arange(1, 21) * 1e6]
+    (tmp_path / "three.txt").write_text("".join(rows))
+    with pytest.raises(xomeas.MeasureError):
+        xomeas.read_tian(tmp_path / "three.txt")

@@ -250,12 +250,34 @@ def leeson_dbc_hz(offset_hz, power_w, q_loaded, noise_factor_db=0.0, corner_hz=0
     return 10 * math.log10(value)
 
 
-def read_complex(path):
-    """Read an ngspice wrdata file of one complex ac vector into (frequency, values)."""
-    data = _table(path, 3)
-    if np.any(np.diff(data[:, 0]) <= 0):
+def read_complex(path, count=1):
+    """Read an ngspice wrdata file of `count` complex ac vectors into (frequency, values...)."""
+    data = _table(path, 3 * count)
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequency does not rise")
-    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+    if any(np.any(data[:, 3 * k] != frequency) for k in range(count)):
+        raise MeasureError(f"{path}: the vectors are on different frequencies")
+    values = [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+    return (frequency, values[0]) if count == 1 else (frequency, *values)
+
+
+def tian_loop(v_voltage, i_voltage, v_current, i_current):
+    """Loop gain from the two runs of the loop probe, positive at low frequency for negative feedback.
+
+    v_ and i_ are the voltage at the probe's back node and the current in its
+    series source, under voltage injection and under current injection.
+    """
+    dd = 2 * (i_voltage * v_current - v_voltage * i_current) + v_voltage + i_current
+    if np.any(dd == 0) or np.any(dd == 1):
+        raise MeasureError("the probe runs give no loop gain")
+    return -1 / (1 - 1 / dd)
+
+
+def read_tian(path):
+    """Frequency and loop gain from a wrdata file of the probe's four vectors."""
+    frequency, v_voltage, i_voltage, v_current, i_current = read_complex(path, 4)
+    return frequency, tian_loop(v_voltage, i_voltage, v_current, i_current)
 
 
 def worst_at_zero_phase_db(frequency, gain):
