@@ -3,7 +3,7 @@ CONFIG := signoff/figxtal.toml
 CORNER ?= tt
 BENCH ?= osc
 
-.PHONY: deps build test run sim signoff clean
+.PHONY: deps build test run sim signoff results clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,14 +15,16 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 run: deps
-	signoff sim $(CONFIG) osc --corner tt
-	signoff sim $(CONFIG) steady --corner tt --samples 0
+	bash tools/run_tt.sh
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff:
 	signoff run $(CONFIG)
+
+results:
+	$(PYTHON) tools/results.py doc/results.md
 
 clean:
 	rm -rf build

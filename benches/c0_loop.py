@@ -9,7 +9,10 @@ import xomeas
 
 def measure():
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "c0_loop.txt"
-    frequency, gain = xomeas.read_complex(path)
+    frequency, loop = xomeas.read_tian(path)
+
+    # the oscillator loop is positive feedback: its gain is minus the return ratio
+    gain = -loop
     xomeas.emit("worst_db", xomeas.worst_at_zero_phase_db(frequency, gain))
     xomeas.emit("peak_db", 20 * math.log10(max(abs(gain))))
 

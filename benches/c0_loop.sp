@@ -1,25 +1,26 @@
-c0_loop: whole loop broken at the driver input, motional branches open
+c0_loop: loop gain through a probe at vtia with the motional branches open, 1 MHz to 10 GHz
 .include benches/xtal.sp
 .include benches/harness.sp
-.include benches/openloop.sp
+.include benches/probe.sp
+.include ip/figxtal.sp
+.param tian_v=0 tian_i=0
 
-Xh vdd ibias clk core_harness
-Ven enp 0 {vdd}
-Ren enp en 1k
-Xc vdd ibias en clk vtia qd qdb qdi qdbi xdrv xsns core_open
+xh vdd ibias clk core_harness
+ven enp 0 {vdd}
+ren enp en 1k
+xc vdd 0 ibias en xdrv xsns clk xsns vtia vcmp qd qdb qd qdb figxtal_core
+xp vtia vcmp loop_probe
+xq xdrv xsns xtal cm=1e-24 c3=1e-24
 
-* crystal without its motional branches
-Xpa xdrv pa xtal_pin
-Xpb xsns pb xtal_pin
-C0 pa pb 1.65p
-
-* break at the driver input
-Xb qd qdb qdi qdbi loop_break
-
-.ac dec 100 1meg 10g
 .control
 set num_threads=1
-run
-wrdata c0_loop.txt v(qd)-v(qdb)
+alterparam tian_v=1
+reset
+ac dec 100 1meg 10g
+alterparam tian_v=0
+alterparam tian_i=1
+reset
+ac dec 100 1meg 10g
+wrdata c0_loop.txt ac1.v(vcmp) ac1.i(v.xp.vtian) ac2.v(vcmp) ac2.i(v.xp.vtian)
 .endc
 .end

@@ -1,35 +1,37 @@
-kloop: small-signal loop gain at fs from rest, crystal as rn and an lc tuned to fs
+kloop: loop gain at fs from rest through a probe at vtia, crystal tuned to fs, then a short limiting run
 .include benches/xtal.sp
 .include benches/harness.sp
-.include benches/openloop.sp
+.include benches/probe.sp
+.include ip/figxtal.sp
+.option method=trap
+.param tian_v=0 tian_i=0 acm=0
 
-Xh vdd ibias clk core_harness
-Ven enp 0 {vdd}
-Ren enp en 1k
-Xc vdd ibias en clk vtia qd qdb qdi qdbi xdrv xsns core_open
+xh vdd ibias clk core_harness
+ven enp 0 {vdd}
+ren enp en 1k
+xc vdd 0 ibias en xdrv xsns clk xsns vtia vcmp qd qdb qd qdb figxtal_core
+xp vtia vcmp loop_probe
+xq xdrv xsns xtal lm=10u cm=9.8201p acm={acm} ipreset=100u tkick=0.5u
 
-* crystal as rn and an lc tuned to fs
-Xpa xdrv pa xtal_pin
-Xpb xsns pb xtal_pin
-C0 pa pb 1.65p
-Rn pa n1 6.14
-Lx n1 n2 10u
-Cx n2 n3 9.8201p
-Vx n3 pb 0
-
-* break at the driver input
-Xb qd qdb qdi qdbi loop_break
-
-.ac lin 1 16.0606meg 16.0606meg
 .control
 set num_threads=1
-run
-let loop = v(qd)-v(qdb)
-let k = mag(loop)
-let kdeg = 180*cph(loop)/pi
-let zt = mag(v(vtia)/i(vx))
-echo "k = $&k"
-echo "k_phase_deg = $&kdeg"
-echo "zt_ohm = $&zt"
+alterparam tian_v=1
+reset
+ac lin 17 16.0506meg 16.0706meg
+alterparam tian_v=0
+alterparam tian_i=1
+reset
+ac lin 17 16.0506meg 16.0706meg
+alterparam tian_i=0
+alterparam acm=1
+reset
+ac lin 17 16.0506meg 16.0706meg
+wrdata kloop_ac.txt ac1.v(vcmp) ac1.i(v.xp.vtian) ac2.v(vcmp) ac2.i(v.xp.vtian) ac3.i(v.xq.vm)
+
+* limiting current of the closed loop
+alterparam acm=0
+reset
+tran 0.1n 1.2u 0 0.1n
+wrdata kloop_limit.txt i(v.xq.vm)
 .endc
 .end

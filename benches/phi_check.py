@@ -10,21 +10,32 @@ F = xomeas.F_SERIES
 DX_OHM = 2 * math.pi * F * 34e-9
 
 
+def run(folder, name):
+    t, columns = xomeas.read_wrdata(folder / f"phi_{name}.txt", 8)
+    opened = xomeas.open_loop_run(t, columns[:6])
+    current, branch = columns[6], columns[7]
+    amplitude, slope = xomeas.envelope_slope(t, current, F, 1.0e-6, t[-1], periods=4)
+    motional = xomeas.fundamental(t, current, F, periods=16)
+    reactance = (xomeas.fundamental(t, branch, F, periods=16) / motional).imag
+    return opened, (amplitude, slope, {"reactance": reactance})
+
+
 def measure():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    phases, reactances = [], []
-    for run in ("plain", "dx"):
-        t, (drive, comparator, _, current, branch) = xomeas.read_wrdata(folder / f"phi_{run}.txt", 5)
-        phases.append(xomeas.phase_lead_deg(drive, comparator, t, F, periods=16))
-        motional = xomeas.fundamental(t, current, F, periods=16)
-        reactances.append((xomeas.fundamental(t, branch, F, periods=16) / motional).imag)
-    rtot = xomeas.rtot_from_dx(phases[0], phases[1], DX_OHM)
-    reactance = sum(reactances) / 2
-    closed = math.degrees(math.atan2(reactance, rtot))
-    xomeas.emit("phi_open_deg", phases[0])
-    xomeas.emit("phi_closed_deg", closed)
-    xomeas.emit("closed_ppm", xomeas.signed_ppm(closed, rtot))
-    xomeas.emit("phi_gap_deg", abs(phases[0] - closed))
+    runs = {name: run(folder, name) for name in ("low", "high", "dx")}
+    low, high, with_dx = runs["low"][0], runs["high"][0], runs["dx"][0]
+    plain = xomeas.between(xomeas.unity_share(low, high), low, high)
+    at_dx = xomeas.between((with_dx["amplitude"] - low["amplitude"]) / (high["amplitude"] - low["amplitude"]), low, high)
+    rtot = xomeas.rtot_from_dx(at_dx["phi_deg"], with_dx["phi_deg"], DX_OHM)
+    closed = [closed for _, closed in runs.values()]
+    current, figures = xomeas.equilibrium(xomeas.bracket(closed))
+    phi_closed = math.degrees(math.atan2(figures["reactance"], rtot))
+    xomeas.emit("phi_open_deg", plain["phi_deg"])
+    xomeas.emit("phi_closed_deg", phi_closed)
+    xomeas.emit("closed_current_ua", 1e6 * current)
+    xomeas.emit("open_current_ua", 1e6 * plain["current"])
+    xomeas.emit("closed_ppm", xomeas.signed_ppm(phi_closed, rtot))
+    xomeas.emit("phi_gap_deg", abs(plain["phi_deg"] - phi_closed))
 
 
 if __name__ == "__main__":

@@ -1,33 +1,43 @@
-phi_check: open-loop phi against the closed loop at its steady current
+phi_check: open-loop phi beside the closed loop kicked around its steady current
 .include benches/xtal.sp
 .include benches/harness.sp
 .include benches/openloop.sp
 .include ip/figxtal.sp
 .option method=trap
-.param dxl=1f ipreset=90u
+.param amp=0.09 dxl=1f ipreset=80u
 
 * open loop
-Xh vdd ibias clk core_harness
-Ven enp 0 {vdd}
-Ren enp en 1k
-Xo vdd ibias en clk qdi qdbi qd qdb pa n1 openloop dxl={dxl}
+xh vdd ibias clk core_harness
+ven enp 0 {vdd}
+ren enp en 1k
+xo vdd ibias en clk xdrv xsns vtia src open_at_vtia
+vsrc src 0 sin(0.4 {amp} 16.0606meg)
+xq xdrv xsns xtal lm=10u cm=9.8201p dxl={dxl}
 
 * closed loop, own supply
-Xhc vddc ibiasc clkc core_harness
-Xdut vddc 0 ibiasc en xdrvc xsnsc clkc figxtal
-Xq xdrvc xsnsc xtal ipreset={ipreset} tkick=100n
+xhc vddc ibiasc clkc core_harness
+xdut vddc 0 ibiasc en xdrvc xsnsc clkc figxtal
+xqc xdrvc xsnsc xtal ipreset={ipreset}
 
-.tran 0.1n 3u 0 0.1n
+.tran 0.1n 2.5u 0 0.1n
 .control
 set num_threads=1
-save v(qdi) v(qdbi) v(qd) v(qdb) v(n1) v(pa) i(v.xq.vm) v(xq.n1) v(xq.n4)
-alterparam dxl=1f
+save v(src) v(xo.vcmp) v(xo.qd) v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1) v(xqc.n4)
+alterparam amp=0.09
+alterparam ipreset=80u
 reset
 run
-wrdata phi_plain.txt v(qdi)-v(qdbi) v(qd)-v(qdb) (v(pa)-v(n1))/6.14 i(v.xq.vm) v(xq.n1)-v(xq.n4)
+wrdata phi_low.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1)-v(xqc.n4)
+alterparam amp=0.18
+alterparam ipreset=120u
+reset
+run
+wrdata phi_high.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1)-v(xqc.n4)
+alterparam amp=0.13
 alterparam dxl=34n
+alterparam ipreset=170u
 reset
 run
-wrdata phi_dx.txt v(qdi)-v(qdbi) v(qd)-v(qdb) (v(pa)-v(n1))/6.14 i(v.xq.vm) v(xq.n1)-v(xq.n4)
+wrdata phi_dx.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1)-v(xqc.n4)
 .endc
 .end

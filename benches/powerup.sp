@@ -1,20 +1,20 @@
 powerup: supply and enable ramp, then a small seed in the crystal
 .include benches/xtal.sp
+.include benches/harness.sp
 .include ip/figxtal.sp
 .option method=trap
 
 * supply ramp, enable after it, seed after settling
-Vsup sup 0 pwl(0 0 1u {vdd})
-Rsup sup vdd 0.5
-Csup vdd 0 1n
-Iref vdd ibias 10u
-Rref vdd ibias 10meg
-Ven enp 0 pwl(0 0 2u 0 2.01u {vdd})
-Ren enp en 1k
-Vload vload 0 {vdd}
-Xload load clk vload 0 sg13g2_inv_1
-Xdut vdd 0 ibias en xdrv xsns clk figxtal
-Xq xdrv xsns xtal ipreset=0.5u tkick=10u
+vsup sup 0 pwl(0 0 1u {vdd})
+rsup sup vdd 0.5
+csup vdd 0 1n
+xref vdd ibias ref_mirror
+ven enp 0 pwl(0 0 2u 0 2.01u {vdd})
+ren enp en 1k
+vload vload 0 {vdd}
+xload load clk vload 0 sg13g2_inv_1
+xdut vdd 0 ibias en xdrv xsns clk figxtal
+xq xdrv xsns xtal ipreset=0.5u tkick=10u
 
 .tran 0.1n 18u 0 0.1n
 .control

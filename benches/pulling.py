@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 from pathlib import Path
@@ -9,22 +10,29 @@ F = xomeas.F_SERIES
 DX_OHM = 2 * xomeas.math.pi * F * 34e-9
 
 
-def phase(path):
-    t, (drive, comparator, current) = xomeas.read_wrdata(path, 3)
-    return xomeas.phase_lead_deg(drive, comparator, t, F, periods=16), abs(xomeas.fundamental(t, current, F, periods=16))
+def run(folder, name):
+    t, columns = xomeas.read_wrdata(folder / f"pulling_{name}.txt", 6)
+    return xomeas.open_loop_run(t, columns)
 
 
 def measure():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    phi, current = phase(folder / "pulling_plain.txt")
-    phi_dx, _ = phase(folder / "pulling_dx.txt")
-    rtot = xomeas.rtot_from_dx(phi, phi_dx, DX_OHM)
-    ppm = xomeas.signed_ppm(phi, rtot)
-    xomeas.emit("phi_deg", phi)
+    low, high = run(folder, "low"), run(folder, "high")
+    share = xomeas.unity_share(low, high)
+    plain = xomeas.between(share, low, high)
+    with_dx = xomeas.between(share, run(folder, "low_dx"), run(folder, "high_dx"))
+    rtot = xomeas.rtot_from_dx(plain["phi_deg"], with_dx["phi_deg"], DX_OHM)
+    ppm = xomeas.signed_ppm(plain["phi_deg"], rtot)
+    xomeas.emit("phi_deg", plain["phi_deg"])
     xomeas.emit("rtot_ohm", rtot)
-    xomeas.emit("current_ua", 1e6 * current)
     xomeas.emit("signed_ppm", ppm)
     xomeas.emit("pulling_ppm", abs(ppm))
+    xomeas.emit("amplitude_mv", 1e3 * plain["amplitude"])
+    xomeas.emit("current_ua", 1e6 * plain["current"])
+    for name in xomeas.OPEN_LOOP_LINES:
+        xomeas.emit(f"{name}_deg", plain[f"{name}_deg"])
+    xomeas.emit("budget_sum_deg", sum(plain[f"{name}_deg"] for name in xomeas.OPEN_LOOP_LINES))
+    (folder / "pulling.json").write_text(json.dumps({"signed_ppm": ppm, "phi_deg": plain["phi_deg"], "rtot_ohm": rtot}))
 
 
 if __name__ == "__main__":

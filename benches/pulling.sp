@@ -1,26 +1,37 @@
-pulling: open loop at the series resonance, with and without a series reactance
+pulling: loop opened at vtia, sine at fs at two amplitudes, with and without a series reactance
 .include benches/xtal.sp
 .include benches/harness.sp
 .include benches/openloop.sp
+.include ip/figxtal.sp
 .option method=trap
-.param dxl=1f
+.param amp=0.09 dxl=1f
 
-Xh vdd ibias clk core_harness
-Ven enp 0 {vdd}
-Ren enp en 1k
-Xo vdd ibias en clk qdi qdbi qd qdb pa n1 openloop dxl={dxl}
+xh vdd ibias clk core_harness
+ven enp 0 {vdd}
+ren enp en 1k
+xo vdd ibias en clk xdrv xsns vtia src open_at_vtia
+vsrc src 0 sin(0.4 {amp} 16.0606meg)
+xq xdrv xsns xtal lm=10u cm=9.8201p dxl={dxl}
 
-.tran 0.1n 3u 0 0.1n
+.tran 0.1n 2.5u 0 0.1n
 .control
 set num_threads=1
-save v(qdi) v(qdbi) v(qd) v(qdb) v(n1) v(pa)
-alterparam dxl=1f
+save v(src) v(xo.vcmp) v(xo.qd) v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm)
+alterparam amp=0.09
 reset
 run
-wrdata pulling_plain.txt v(qdi)-v(qdbi) v(qd)-v(qdb) (v(pa)-v(n1))/6.14
+wrdata pulling_low.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm)
+alterparam amp=0.18
+reset
+run
+wrdata pulling_high.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm)
 alterparam dxl=34n
 reset
 run
-wrdata pulling_dx.txt v(qdi)-v(qdbi) v(qd)-v(qdb) (v(pa)-v(n1))/6.14
+wrdata pulling_high_dx.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm)
+alterparam amp=0.09
+reset
+run
+wrdata pulling_low_dx.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm)
 .endc
 .end

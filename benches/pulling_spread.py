@@ -1,3 +1,5 @@
+import json
+import math
 import os
 import re
 import subprocess
@@ -19,7 +21,12 @@ def deck_for(vdd, temp):
     if f".temp {temp}" not in header or f".param vdd={vdd}" not in header:
         raise xomeas.MeasureError("the header has no .temp or .param vdd line to set")
     body = (ROOT / "benches/pulling.sp").read_text().split("\n")
-    kept = [line for line in body[1:] if not re.match(r"(?i)\.(include|lib)\s+(ip/|cornerMOS)", line)]
+    kept = []
+    for line in body[1:]:
+        included = re.match(r"(?i)\.include\s+(\S+)", line)
+        if included and included.group(1).startswith("ip/xo_"):
+            continue
+        kept.append(f".include {ROOT / included.group(1)}" if included else line)
     netlist = os.environ["SIGNOFF_NETLIST"]
     return "\n".join([f"pulling at {vdd} V and {temp} C", header, f".include {netlist}", ".include sg13g2_stdcell.spice", *kept])
 
@@ -37,12 +44,22 @@ def run_point(point):
                               env=os.environ | {"SIGNOFF_DIR": str(folder)}, timeout=600)
     if measured.returncode:
         raise xomeas.MeasureError(f"no pulling figure at {vdd} V, {temp} C: {measured.stderr.strip()}")
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", measured.stdout))
-    return f"{vdd}_{temp}", float(figures["signed_ppm"])
+    result = folder / "pulling.json"
+    try:
+        value = float(json.loads(result.read_text())["signed_ppm"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise xomeas.MeasureError(f"{result}: {error}")
+    return f"{vdd}_{temp}", value
+
+
+def free_cores():
+    """Cores that this process may use, less the load already on them, at least one."""
+    usable = len(os.sched_getaffinity(0))
+    return max(1, min(usable, math.floor(usable - os.getloadavg()[0] + 0.5)))
 
 
 def measure():
-    workers = min(len(POINTS), os.cpu_count() or 1)
+    workers = min(len(POINTS), free_cores())
     with ThreadPoolExecutor(workers) as pool:
         values = dict(pool.map(run_point, POINTS))
     for name, value in values.items():

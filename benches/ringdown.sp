@@ -1,12 +1,12 @@
-ringdown of the crystal alone at the bench integration settings
+ringdown: the crystal alone at the bench integration settings, both pins grounded
 .include benches/xtal.sp
 .option method=trap
-Xq a 0 xtal_bvd kick={100e-6*1.7145e6} tkick=10n
-Vsh a 0 0
+xq 0 0 xtal ipreset=100u tkick=10n
 .tran 0.1n 100u 0 0.1n
 .control
 set num_threads=1
+save i(v.xq.vm)
 run
-wrdata ringdown.txt i(vsh)
+wrdata ringdown.txt i(v.xq.vm)
 .endc
 .end

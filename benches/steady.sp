@@ -5,11 +5,11 @@ steady: whole core kicked at three currents around its steady current
 .option method=trap
 .param ipreset=100u
 
-Xh vdd ibias clk core_harness
-Ven enp 0 {vdd}
-Ren enp en 1k
-Xdut vdd 0 ibias en xdrv xsns clk figxtal
-Xq xdrv xsns xtal ipreset={ipreset} tkick=100n
+xh vdd ibias clk core_harness
+ven enp 0 {vdd}
+ren enp en 1k
+xdut vdd 0 ibias en xdrv xsns clk figxtal
+xq xdrv xsns xtal ipreset={ipreset} tkick=100n
 
 .tran 0.1n 3u 0 0.1n
 .control

@@ -7,15 +7,19 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-POSTS = ["osc", "steady", "pulling", "phi_check", "c0_loop", "powerup", "phase_noise", "ringdown", "loop_margin"]
+POSTS = ["osc", "steady", "pulling", "phi_check", "c0_loop", "powerup", "phase_noise", "ringdown", "loop_margin", "kloop"]
+
+
+ARGUMENTS = {"loop_margin": ["tia_loop.txt"]}
 
 
 @pytest.mark.parametrize("bench", POSTS)
 def test_post_without_results_fails(bench, tmp_path):
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py")], capture_output=True, text=True,
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / f"{bench}.py"), *ARGUMENTS.get(bench, [])],
+                          capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "27"})
     assert done.returncode == 1
-    assert "measurement failed" in done.stderr
+    assert "no such file" in done.stderr
     assert " = " not in done.stdout
 
 
@@ -64,8 +68,17 @@ def test_spread_deck_sets_each_point(tmp_path, monkeypatch):
     deck = pulling_spread.deck_for(1.08, -40)
     assert ".temp -40" in deck and ".param vdd=1.08" in deck
     assert ".temp 27" not in deck and ".param vdd=1.2\n" not in deck
-    assert "ip/" not in deck
+    assert ".include ip/figxtal.sp" in (ROOT / "benches/pulling.sp").read_text()
+    assert f".include {ROOT / 'ip/figxtal.sp'}" in deck
+    assert f".include {ROOT / 'benches/xtal.sp'}" in deck
+    assert "xo_tia.sp" not in deck and "\n.include benches/" not in deck
 
     header.write_text("* run at tt\n.lib models mos_tt\n")
     with pytest.raises(pulling_spread.xomeas.MeasureError):
         pulling_spread.deck_for(1.08, -40)
+
+
+def test_loop_margin_needs_its_file_name(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/loop_margin.py")], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 1 and "give the loop-gain file" in done.stderr

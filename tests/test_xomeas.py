@@ -272,3 +272,87 @@ def test_read_tian_needs_four_vectors(tmp_path):
     (tmp_path / "three.txt").write_text("".join(rows))
     with pytest.raises(xomeas.MeasureError):
         xomeas.read_tian(tmp_path / "three.txt")
+
+
+def open_loop_columns(amplitude, returned, lags, periods=24, points=256):
+    t = np.linspace(0, periods / F, periods * points + 1)
+    turns = (0.0, 180.0, 180.0, 0.0, 0.0)
+    sizes = (amplitude, 1.0, 0.008, 1e-4, returned)
+    phase, waves = 0.0, [amplitude * np.cos(2 * math.pi * F * t)]
+    for lag, turn, size in zip(lags, turns, sizes):
+        phase += math.radians(lag + turn)
+        waves.append(size * np.cos(2 * math.pi * F * t + phase))
+    source, comparator, steering, drive, current, vtia = waves
+    return t, [source, comparator, steering, drive, vtia, current]
+
+
+def test_open_loop_lines_add_up_to_phi():
+    lags = (-0.5, -3.0, -2.0, 1.5, -4.0)
+    t, columns = open_loop_columns(0.1, 0.13, lags)
+    figures = xomeas.open_loop_run(t, columns)
+    assert figures["phi_deg"] == pytest.approx(sum(lags), abs=0.02)
+    assert figures["comparator_deg"] == pytest.approx(-3.0, abs=0.02)
+    assert figures["crystal_deg"] == pytest.approx(1.5, abs=0.02)
+    assert figures["tia_deg"] == pytest.approx(-4.0, abs=0.02)
+    assert figures["returned"] == pytest.approx(0.13, rel=1e-3)
+    assert figures["current"] == pytest.approx(1e-4, rel=1e-3)
+    total = sum(figures[f"{name}_deg"] for name in xomeas.OPEN_LOOP_LINES)
+    assert total == pytest.approx(figures["phi_deg"], abs=0.02)
+
+
+def test_open_loop_needs_six_waveforms():
+    t, columns = open_loop_columns(0.1, 0.13, (0, 0, 0, 0, 0))
+    with pytest.raises(xomeas.MeasureError):
+        xomeas.open_loop_run(t, columns[:5])
+
+
+def test_unity_share_of_a_limiting_loop_both_orders():
+    low = {"amplitude": 0.09, "returned": 0.13, "phi_deg": -10.0}
+    high = {"amplitude": 0.18, "returned": 0.13, "phi_deg": -4.0}
+    share = xomeas.unity_share(low, high)
+    assert xomeas.between(share, low, high)["amplitude"] == pytest.approx(0.13)
+    assert xomeas.between(share, low, high)["phi_deg"] == pytest.approx(-10.0 + 6.0 * 0.04 / 0.09)
+    back = xomeas.unity_share(high, low)
+    assert xomeas.between(back, high, low)["amplitude"] == pytest.approx(0.13)
+
+
+def test_unity_share_refuses_equal_or_distant_runs():
+    run = {"amplitude": 0.09, "returned": 0.13}
+    with pytest.raises(xomeas.MeasureError):
+        xomeas.unity_share(run, dict(run))
+    with pytest.raises(xomeas.MeasureError):
+        xomeas.unity_share({"amplitude": 0.09, "returned": 0.9}, {"amplitude": 0.18, "returned": 0.9})
+
+
+def test_fold_takes_out_the_polarity():
+    assert xomeas.fold_deg(171.4) == pytest.approx(-8.6)
+    assert xomeas.fold_deg(-171.4) == pytest.approx(8.6)
+    assert xomeas.fold_deg(-8.6) == pytest.approx(-8.6)
+
+
+def test_t90_known_answers():
+    assert xomeas.t90_ms(5, 65, 160e-6) == pytest.approx(2.44, abs=0.01)
+    assert xomeas.t90_ms(5, 55, 160e-6) == pytest.approx(2.88, abs=0.01)
+    assert xomeas.t90_ms(5, 50, 160e-6) == pytest.approx(3.17, abs=0.01)
+
+
+def test_t90_without_gain_fails():
+    with pytest.raises(xomeas.MeasureError):
+        xomeas.t90_ms(0.9, 65, 160e-6)
+    with pytest.raises(xomeas.MeasureError):
+        xomeas.t90_ms(5, -65, 160e-6)
+
+
+def test_flatness_reads_the_hump_not_the_level():
+    t, y = square(0.5)
+    level = 0.2628 + y / 1.2 * 0.0158
+    assert xomeas.flatness_pct(level) == pytest.approx(0.0, abs=1e-9)
+    hump = level + 0.033 * np.exp(-((t * F) % 1.0) / 0.05) * (y > 0)
+    assert xomeas.flatness_pct(hump) == pytest.approx(100 * 0.033 / 0.0158, rel=0.03)
+    dip = level - 0.004 * np.exp(-(((t * F) - 0.5) % 1.0) / 0.05) * (y == 0)
+    assert xomeas.flatness_pct(dip) == pytest.approx(100 * 0.004 / 0.0158, rel=0.03)
+
+
+def test_flatness_needs_a_swing():
+    with pytest.raises(xomeas.MeasureError):
+        xomeas.flatness_pct(np.full(400, 0.27))

@@ -304,6 +304,98 @@ def worst_at_zero_phase_db(frequency, gain):
     return float(worst)
 
 
+def fold_deg(angle):
+    """A block's phase with its polarity taken out, in (-90, 90] degrees."""
+    angle = wrap_deg(angle)
+    if angle > 90:
+        return angle - 180
+    if angle <= -90:
+        return angle + 180
+    return angle
+
+
+OPEN_LOOP_LINES = ("source", "comparator", "driver", "crystal", "tia")
+
+
+def open_loop_run(t, columns, freq=F_SERIES, periods=16):
+    """Figures of one open-loop run broken at vtia.
+
+    columns: source, comparator input, qd - qdb, xdrv, vtia, motional current.
+    The lines are the folded phases along source, comparator input, qd - qdb,
+    xdrv, motional current and vtia; phi is the phase by which vtia leads the source.
+    """
+    if len(columns) != 6:
+        raise MeasureError("an open-loop run needs six waveforms")
+    phasors = [fundamental(t, y, freq, periods=periods) for y in columns]
+    if any(abs(value) == 0 for value in phasors):
+        raise MeasureError("a waveform has no component at the test frequency")
+    source, returned = phasors[0], phasors[4]
+    chain = phasors[:4] + [phasors[5], returned]
+    lines = {name: fold_deg(math.degrees(np.angle(later / earlier)))
+             for name, earlier, later in zip(OPEN_LOOP_LINES, chain[:-1], chain[1:])}
+    return {
+        "amplitude": abs(source),
+        "returned": abs(returned),
+        "phi_deg": wrap_deg(math.degrees(np.angle(returned / source))),
+        "current": abs(phasors[5]),
+        **{f"{name}_deg": value for name, value in lines.items()},
+    }
+
+
+def unity_share(low, high):
+    """Where between two runs the returned fundamental equals the source.
+
+    low and high are open_loop_run figures at two source amplitudes. Returns
+    the share from low to high (0 at low, 1 at high) by the straight line
+    through returned - amplitude, which is flat for a limiting loop.
+    """
+    if low["amplitude"] == high["amplitude"]:
+        raise MeasureError("the two runs have the same source amplitude")
+    first, second = low["returned"] - low["amplitude"], high["returned"] - high["amplitude"]
+    if first == second:
+        raise MeasureError("the returned amplitude follows the source exactly; no unity point")
+    share = first / (first - second)
+    if not -0.5 <= share <= 1.5:
+        raise MeasureError(f"the unity point lies far outside the runs (share {share:.3g})")
+    return share
+
+
+def between(share, low, high):
+    """Every figure of two runs, taken at share from low to high."""
+    if set(low) != set(high):
+        raise MeasureError("the two runs measured different figures")
+    return {name: low[name] + share * (high[name] - low[name]) for name in low}
+
+
+def t90_ms(k, rtot_ohm, limit_a, seed_a=1e-9, inductance=LN_BASE):
+    """Start-up from seed_a to 90% of the limiting current, in ms.
+
+    The envelope grows at (k - 1) Rtot / (2 Ln) until the comparator limits at
+    limit_a / k, then settles with time constant 2 Ln / Rtot.
+    """
+    if k <= 1 or rtot_ohm <= 0 or limit_a <= k * seed_a:
+        raise MeasureError(f"no start-up with k {k:.4g}, Rtot {rtot_ohm:.4g} ohm and a limit of {limit_a:.4g} A")
+    tau = 2 * inductance / rtot_ohm
+    return 1e3 * tau * (math.log(limit_a / (k * seed_a)) / (k - 1) + math.log(10 * (1 - 1 / k)))
+
+
+def flatness_pct(y):
+    """Largest excursion beyond the high or low level of a square wave, over its swing, in percent.
+
+    The midpoint comes from the quartiles and the levels are the medians of the
+    samples above and below it, so a hump at each edge reads as an excursion
+    and not as the level.
+    """
+    middle = (np.percentile(y, 25) + np.percentile(y, 75)) / 2
+    upper, lower = y[y > middle], y[y <= middle]
+    if len(upper) < 8 or len(lower) < 8:
+        raise MeasureError("the waveform has no high and low levels")
+    high, low = np.median(upper), np.median(lower)
+    if high - low <= 0:
+        raise MeasureError("the waveform has no swing")
+    return 100 * max(np.max(upper) - high, low - np.min(lower)) / (high - low)
+
+
 def emit(name, value):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not a number")
