@@ -3,7 +3,7 @@ CONFIG := signoff/figxtal.toml
 CORNER ?= tt
 BENCH ?= osc
 
-.PHONY: deps build test run sim signoff results clean
+.PHONY: deps build test run sim signoff results crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -25,6 +25,9 @@ signoff:
 
 results:
 	$(PYTHON) tools/results.py doc/results.md
+
+crossings:
+	bash tools/crossings.sh
 
 clean:
 	rm -rf build

@@ -1,0 +1,40 @@
+#!/usr/bin/env bash
+# writes doc/crossings.md; each bench at each crossing runs on one thread, two at a time
+set -uo pipefail
+config=crossings/crossings.toml
+benches=(tia_loop comp_tran drv_loop c0_loop kloop)
+corners=(ss_cold_typ_rc ff_hot_low ss_bcs_rc ff_wcs_rc)
+out=build/crossings
+mkdir -p "$out"
+
+for bench in "${benches[@]}"; do
+  for corner in "${corners[@]}"; do
+    echo "$bench $corner"
+  done
+done | xargs -P 2 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" > '"$out"'/"$0.$1.log" 2>&1; echo $? > '"$out"'/"$0.$1.rc"'
+
+{
+  echo "# Crossings"
+  echo
+  echo "Written by \`make crossings\` (tools/crossings.sh) on $(date -u +%Y-%m-%d). Each block's shortest bench ran once at each"
+  echo "crossing of crossings/crossings.toml, on the schematic, by the command shown. Missed rows and failed runs are kept."
+  echo
+  echo "| corner | process | supply | temperature | resistors and capacitors |"
+  echo "|---|---|---|---|---|"
+  echo "| ss_cold_typ_rc | ss | 1.08 V | -40 C | typical |"
+  echo "| ff_hot_low | ff | 1.08 V | 85 C | typical |"
+  echo "| ss_bcs_rc | ss | 1.2 V | 27 C | bcs |"
+  echo "| ff_wcs_rc | ff | 1.2 V | 27 C | wcs |"
+  for bench in "${benches[@]}"; do
+    echo
+    echo "## $bench"
+    for corner in "${corners[@]}"; do
+      echo
+      echo "\`signoff sim $config $bench --corner $corner\` (exit $(cat "$out/$bench.$corner.rc"))"
+      echo
+      echo '```'
+      grep -E "^($bench $corner:|row )" "$out/$bench.$corner.log" | sed 's/, /\n  /g'
+      echo '```'
+    done
+  done
+} > doc/crossings.md
