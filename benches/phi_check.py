@@ -22,13 +22,9 @@ def run(folder, name):
 
 def measure():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    runs = {name: run(folder, name) for name in ("low", "high", "dx")}
-    low, high, with_dx = runs["low"][0], runs["high"][0], runs["dx"][0]
-    plain = xomeas.between(xomeas.unity_share(low, high), low, high)
-    at_dx = xomeas.between((with_dx["amplitude"] - low["amplitude"]) / (high["amplitude"] - low["amplitude"]), low, high)
-    rtot = xomeas.rtot_from_dx(at_dx["phi_deg"], with_dx["phi_deg"], DX_OHM)
-    closed = [closed for _, closed in runs.values()]
-    current, figures = xomeas.equilibrium(xomeas.bracket(closed))
+    runs = {name: run(folder, name) for name in ("low", "high", "low_dx", "high_dx")}
+    plain, rtot = xomeas.open_loop_point(*(runs[name][0] for name in ("low", "high", "low_dx", "high_dx")), DX_OHM)
+    current, figures = xomeas.equilibrium(xomeas.bracket([closed for _, closed in runs.values()]))
     phi_closed = math.degrees(math.atan2(figures["reactance"], rtot))
     xomeas.emit("phi_open_deg", plain["phi_deg"])
     xomeas.emit("phi_closed_deg", phi_closed)

@@ -1,4 +1,4 @@
-phi_check: open-loop phi beside the closed loop kicked around its steady current
+phi_check: open-loop phi beside the closed loop kicked at four currents around its steady current
 .include benches/xtal.sp
 .include benches/harness.sp
 .include benches/openloop.sp
@@ -24,20 +24,28 @@ xqc xdrvc xsnsc xtal ipreset={ipreset}
 set num_threads=1
 save v(src) v(xo.vcmp) v(xo.qd) v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1) v(xqc.n4)
 alterparam amp=0.09
+alterparam dxl=1f
 alterparam ipreset=80u
 reset
 run
 wrdata phi_low.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1)-v(xqc.n4)
 alterparam amp=0.18
-alterparam ipreset=120u
+alterparam dxl=1f
+alterparam ipreset=110u
 reset
 run
 wrdata phi_high.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1)-v(xqc.n4)
-alterparam amp=0.13
+alterparam amp=0.18
+alterparam dxl=34n
+alterparam ipreset=140u
+reset
+run
+wrdata phi_high_dx.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1)-v(xqc.n4)
+alterparam amp=0.09
 alterparam dxl=34n
 alterparam ipreset=170u
 reset
 run
-wrdata phi_dx.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1)-v(xqc.n4)
+wrdata phi_low_dx.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1)-v(xqc.n4)
 .endc
 .end

@@ -17,11 +17,7 @@ def run(folder, name):
 
 def measure():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    low, high = run(folder, "low"), run(folder, "high")
-    share = xomeas.unity_share(low, high)
-    plain = xomeas.between(share, low, high)
-    with_dx = xomeas.between(share, run(folder, "low_dx"), run(folder, "high_dx"))
-    rtot = xomeas.rtot_from_dx(plain["phi_deg"], with_dx["phi_deg"], DX_OHM)
+    plain, rtot = xomeas.open_loop_point(*(run(folder, name) for name in ("low", "high", "low_dx", "high_dx")), DX_OHM)
     ppm = xomeas.signed_ppm(plain["phi_deg"], rtot)
     xomeas.emit("phi_deg", plain["phi_deg"])
     xomeas.emit("rtot_ohm", rtot)

@@ -356,3 +356,17 @@ def test_flatness_reads_the_hump_not_the_level():
 def test_flatness_needs_a_swing():
     with pytest.raises(xomeas.MeasureError):
         xomeas.flatness_pct(np.full(400, 0.27))
+
+
+def test_open_loop_point_reads_rtot_at_the_unity_point():
+    dx_ohm = 3.43
+    low = {"amplitude": 0.09, "returned": 0.13, "phi_deg": -6.0}
+    high = {"amplitude": 0.18, "returned": 0.13, "phi_deg": -2.0}
+    shift = math.degrees(math.atan(dx_ohm / 65.0))
+    low_dx = dict(low, phi_deg=-6.0 - shift)
+    high_dx = dict(high, phi_deg=-2.0 - shift)
+    plain, rtot = xomeas.open_loop_point(low, high, low_dx, high_dx, dx_ohm)
+    assert rtot == pytest.approx(65.0, rel=1e-6)
+    assert plain["phi_deg"] == pytest.approx(-6.0 + 4.0 * 0.04 / 0.09)
+    with pytest.raises(xomeas.MeasureError):
+        xomeas.open_loop_point(low, high, high_dx, low_dx, -dx_ohm)

@@ -367,6 +367,14 @@ def between(share, low, high):
     return {name: low[name] + share * (high[name] - low[name]) for name in low}
 
 
+def open_loop_point(low, high, low_dx, high_dx, dx_ohm):
+    """Figures at the unity point of two amplitudes, and Rtot from the runs with a series reactance dx_ohm."""
+    share = unity_share(low, high)
+    plain = between(share, low, high)
+    with_dx = between(share, low_dx, high_dx)
+    return plain, rtot_from_dx(plain["phi_deg"], with_dx["phi_deg"], dx_ohm)
+
+
 def t90_ms(k, rtot_ohm, limit_a, seed_a=1e-9, inductance=LN_BASE):
     """Start-up from seed_a to 90% of the limiting current, in ms.
 
