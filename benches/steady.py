@@ -12,7 +12,7 @@ RUNS = ("low", "middle", "high")
 
 
 def one_run(path, vdd):
-    t, (current, clock, supply, branch, tia, gate) = xomeas.read_wrdata(path, 6)
+    t, (current, clock, supply, branch, tia, gate, drive, sense) = xomeas.read_wrdata(path, 8)
     amplitude, slope = xomeas.envelope_slope(t, current, F, 1.0e-6, t[-1], periods=4)
     motional = xomeas.fundamental(t, current, F, periods=16)
     reactance = (xomeas.fundamental(t, branch, F, periods=16) / motional).imag
@@ -23,12 +23,17 @@ def one_run(path, vdd):
     power = -vdd * 1e6 * (xomeas.np.trapezoid(supply[window], t[window]) / (rises[-1] - rises[-17]))
     middle = xomeas.np.mean(tia[window])
     upper, lower = tia[window].max() - middle, middle - tia[window].min()
+    drive_low, drive_high, _ = xomeas.square_levels(drive[window])
     figures = {
         "duty_pct": xomeas.duty_pct(t, clock, vdd / 2, periods=16),
         "power_uw": power,
         "closed_ppm": 1e6 * reactance / (2 * 2 * math.pi * F * xomeas.LN_BASE),
         "headroom_v": vdd - gate[window].max(),
         "asymmetry_pct": 200 * abs(upper - lower) / (upper + lower),
+        "bottom_v": tia[window].min(),
+        "flat_pct": xomeas.flatness_pct(drive[window]),
+        "drive_mv": 1e3 * (drive_high - drive_low),
+        "xsns_mv": 1e3 * (sense[window].max() - sense[window].min()),
     }
     return amplitude, slope, figures
 

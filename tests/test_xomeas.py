@@ -370,3 +370,10 @@ def test_open_loop_point_reads_rtot_at_the_unity_point():
     assert plain["phi_deg"] == pytest.approx(-6.0 + 4.0 * 0.04 / 0.09)
     with pytest.raises(xomeas.MeasureError):
         xomeas.open_loop_point(low, high, high_dx, low_dx, -dx_ohm)
+
+
+def test_square_levels_of_a_drive():
+    _, y = square(0.5)
+    low, high, excursion = xomeas.square_levels(0.2628 + y / 1.2 * 0.0158)
+    assert (low, high) == pytest.approx((0.2628, 0.2786), abs=1e-9)
+    assert excursion == pytest.approx(0.0, abs=1e-9)

@@ -387,21 +387,27 @@ def t90_ms(k, rtot_ohm, limit_a, seed_a=1e-9, inductance=LN_BASE):
     return 1e3 * tau * (math.log(limit_a / (k * seed_a)) / (k - 1) + math.log(10 * (1 - 1 / k)))
 
 
-def flatness_pct(y):
-    """Largest excursion beyond the high or low level of a square wave, over its swing, in percent.
+def square_levels(y):
+    """Low and high level of a square wave, and its largest excursion beyond either.
 
     The midpoint comes from the quartiles and the levels are the medians of the
-    samples above and below it, so a hump at each edge reads as an excursion
+    samples below and above it, so a hump at each edge reads as an excursion
     and not as the level.
     """
     middle = (np.percentile(y, 25) + np.percentile(y, 75)) / 2
     upper, lower = y[y > middle], y[y <= middle]
     if len(upper) < 8 or len(lower) < 8:
         raise MeasureError("the waveform has no high and low levels")
-    high, low = np.median(upper), np.median(lower)
+    high, low = float(np.median(upper)), float(np.median(lower))
     if high - low <= 0:
         raise MeasureError("the waveform has no swing")
-    return 100 * max(np.max(upper) - high, low - np.min(lower)) / (high - low)
+    return low, high, float(max(np.max(upper) - high, low - np.min(lower)))
+
+
+def flatness_pct(y):
+    """Largest excursion beyond the levels of a square wave, over its swing, in percent."""
+    low, high, excursion = square_levels(y)
+    return 100 * excursion / (high - low)
 
 
 def emit(name, value):
