@@ -4,52 +4,64 @@ xamp vdd vss en ib xsns vtia xo_tia_amp
 xfb fb vtia vss xo_tia_fb
 .ends xo_tia
 
-* the feedback network is a cell of its own so that the loop bench can open the loop
+* rf and cf are one unit each, the units that the comparator's lead is drawn from
 .subckt xo_tia_fb xsns vtia vss
-* 1 kohm at tt
+* ports: xsns vtia inout, vss substrate
 xrf vtia xsns vss rppd w=2u l=7.5u b=0
-* 1 pF: the smallest that holds 55 degrees at ff_cold
-xcf xsns vtia cap_cmim w=26u l=26u
+xcf xsns vtia cap_cmim w=13u l=13u
 .ends xo_tia_fb
 
 .subckt xo_tia_amp vdd vss en ib xsns vtia
+* ports: vdd vss supply, en ib in, xsns in, vtia out
 
 * enable
 xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * bias
-* the 10 uA reference drops 0.2 V on rcas, and ib is the cascode gate.
-xrcas ib nb vss rppd w=0.5u l=40u b=0
-* reference diode, 4u fingers shared with the sink
-xmb nb nb vss vss sg13_lv_nmos w=8u l=0.5u ng=2
-* 5 uA into the pmos diode
-xmbp pg nb vss vss sg13_lv_nmos w=4u l=0.5u ng=1
-xmpb pg pg vdd vdd sg13_lv_pmos w=4u l=1u ng=1
-xoffb nb enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xoffp pg en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xmb ib ib vss vss sg13_lv_nmos w=4u l=1u
+xleg pb ib vss vss sg13_lv_nmos w=4u l=1u
+xpb pb pb vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4
+xoffb ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xoffp pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* gain stage
-* long input for a low vgs, which sets both dc levels
-xm1 x xsns vss vss sg13_lv_nmos w=60u l=0.5u ng=6
-* cascode
-xm2 a ib x vss sg13_lv_nmos w=20u l=0.3u ng=2
-* 20 uA load, long for output resistance
-xmp1 a pg vdd vdd sg13_lv_pmos w=16u l=1u ng=4
-* ra sets the gain near 16 and pulls node a up at the positive peak without a saturation limit.
-xra a rtop vss rppd w=0.5u l=17u b=0
-xsra rtop enb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xoffa a enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* input gate bias
+* the input device's copy stands on a copy of the sink and a small drop, so xsns
+* follows the sink gate over temperature and the input keeps its drain margin.
+xsrcb vb pb vdd vdd sg13_lv_pmos w=12u l=0.3u ng=3
+xrep vb vb vr vss sg13_lv_nmos w=8u l=0.3u ng=2
+xrd vr vr vd vss sg13_lv_nmos w=24u l=0.13u ng=6
+xrb vd vss vss rppd w=0.5u l=10u
+xcb vb vss cap_cmim w=40u l=40u
+xoffvb vb enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* follower
-* l=0.2u trades gate load on node a against headroom at ss_cold
-xm4 vdd a vtia vss sg13_lv_nmos w=48u l=0.2u ng=6
-* 180 uA sink, weak inversion so it holds at the negative peak
-xm5 vtia nb vss vss sg13_lv_nmos w=144u l=0.5u ng=36
-xoffo vtia enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* common-gate input
+* its 33 uA returns through rf and the sink, so vtia rests 35 mV below xsns.
+xm1 a vb xsns vss sg13_lv_nmos w=48u l=0.3u ng=12
+xload a pb vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12
+xro vtia a vss rhigh w=0.5u l=200u
+
+* sink gate, one bypassed drop below a
+xrls a gn vss rppd w=0.5u l=128u
+xcls a gn cap_cmim w=18u l=18u
+xsls gn ib vss vss sg13_lv_nmos w=2u l=1u
+xoffgn gn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* push gate, ac-coupled, its rest current copied from pbo
+xlego pbo ib vss vss sg13_lv_nmos w=2u l=1u
+xpbo pbo pbo vdd vdd sg13_lv_pmos w=3u l=0.13u
+xcp a gp cap_cmim w=18u l=18u
+xrp gp pbo vss rhigh w=0.5u l=150u
+xoffpo pbo en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xoffgp gp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+
+* class ab output
+xmn vtia gn vss vss sg13_lv_nmos w=40u l=0.13u ng=10
+xmp vtia gp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+xoffv vtia enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * wiring
 xcwa a vss cparasitic c=5f
 xcwx xsns vss cparasitic c=10f
-xcwo vtia vss cparasitic c=10f
+xcwv vtia vss cparasitic c=10f
 .ends xo_tia_amp
