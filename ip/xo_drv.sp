@@ -1,82 +1,91 @@
 .subckt xo_drv vdd vss en ib qd qdb xdrv xsns
+* ports: vdd vss supply, en ib in, qd qdb in, xdrv out, xsns inout
+xcore vdd vss en ib qd qdb xdrv xsns fold fold neut_fold neut_fold xo_drv_core
+.ends xo_drv
+
+* the output loops close through port pairs, joined above, so that the loop bench can open them
+.subckt xo_drv_core vdd vss en ib qd qdb xdrv xsns fold sink_gate neut_fold neut_gate
+* ports: vdd vss supply, en ib in, qd qdb in, xdrv out, xsns inout, fold sink_gate neut_fold neut_gate loop points
 
 * enable
-xinv_p enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u       ; logic inverter
+xinv_p enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xinv_n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* reference mirror
-xref ib ib vss vss sg13_lv_nmos w=5u l=1u               ; 10 uA diode, long for matching
+* bias mirrors
+xref ib ib vss vss sg13_lv_nmos w=4u l=1u
 xref_off ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-xtail_a tail ib vss vss sg13_lv_nmos w=2.6u l=1u        ; 4 uA, two legs make the 8 uA tail
-xtail_b tail ib vss vss sg13_lv_nmos w=2.6u l=1u
-xleg_p bias_p ib vss vss sg13_lv_nmos w=2.5u l=1u       ; 5 uA into the pmos diode
-xleg_o bias_o ib vss vss sg13_lv_nmos w=2.5u l=1u       ; 5 uA for the push-device bias
-
-* pmos bias
-xdio_p bias_p bias_p vdd vdd sg13_lv_pmos w=1.6u l=0.5u
+xtail tail ib vss vss sg13_lv_nmos w=5u l=2u
+xleg_p bias_p ib vss vss sg13_lv_nmos w=2u l=1u
+xleg_o bias_o ib vss vss sg13_lv_nmos w=1u l=1u
+xdio_p bias_p bias_p vdd vdd sg13_lv_pmos w=1u l=0.5u
 xdio_p_off bias_p en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xdio_o bias_o bias_o vdd vdd sg13_lv_pmos w=2u l=0.13u  ; short, copies the push device
+xdio_o bias_o bias_o vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdio_o_off bias_o en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* steering pair, one tail with light degeneration so a steered pair has no gain
-xpair_a in_drv gate_a src_a vss sg13_lv_nmos w=2u l=0.5u
-xpair_b in_neut gate_b src_b vss sg13_lv_nmos w=2u l=0.5u
-xdegen_a src_a tail vss rppd w=0.5u l=2u                ; 1 kohm, sets the rest gain
-xdegen_b src_b tail vss rppd w=0.5u l=2u
-xload_a in_drv top vss rppd w=1u l=8.5u                 ; 2.2 kohm, 8 uA gives the 18 mV swing
-xload_b in_neut top vss rppd w=1u l=8.5u
-xshift top level vss rppd w=1u l=100u                   ; drops the follower input below the replica
-
-* ac coupling of the steering inputs
-* the capacitive divider cuts the full-swing qd to about 0.4 V at the gates, and
-* the pair gates rest on gbias_r, high enough to keep the tail in saturation.
-xcc_a qd gate_a cap_cmim w=14u l=14u                    ; 0.29 pF
-xcs_a gate_a vss cap_cmim w=17u l=17u                   ; 0.43 pF
-xcc_b qdb gate_b cap_cmim w=14u l=14u
-xcs_b gate_b vss cap_cmim w=17u l=17u
-xrg_a gate_a gbias_r vss rhigh w=0.5u l=620u            ; 1.7 Mohm, 1.2 us with the divider
-xrg_b gate_b gbias_r vss rhigh w=0.5u l=620u
-xgleg gbias_r bias_p vdd vdd sg13_lv_pmos w=0.8u l=0.5u ; 2.5 uA
-xgres gbias_r gbias vss rppd w=0.5u l=270u              ; 140 kohm, 0.35 V of tail headroom
-xgdio gbias gbias vss vss sg13_lv_nmos w=1u l=0.5u      ; tracks the pair vgs
-xgoff gbias_r enb vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-* level replica
-xfeed level bias_p vdd vdd sg13_lv_pmos w=4.8u l=0.5u   ; 15 uA, pair current included
-xrep_1 level level rep vss sg13_lv_nmos w=1.4u l=0.3u   ; follower vgs copy
-xrep_2 rep rep vss vss sg13_lv_nmos w=0.5u l=0.13u      ; sink vgs copy
+* level reference
+* level sits one follower vgs above the xdrv high level, which is the replica
+* current times xlevel_r. level carries the whole tail current in either steering
+* state, so it does not move with the inputs.
+xfeed cas bias_p vdd vdd sg13_lv_pmos w=4u l=0.5u
+xcas_r cas level vss rppd w=1u l=45u
+xrep level level rep vss sg13_lv_nmos w=2.6u l=0.2u
+xlevel_r rep vss vss rppd w=1u l=100u
+xlevel_c level vss cap_cmim w=36u l=36u
 xlevel_off level enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* xdrv flipped follower, class ab
-xsrc_d fold_d bias_p vdd vdd sg13_lv_pmos w=9.6u l=0.5u ; 30 uA into the fold
-xfol_d fold_d in_drv xdrv vss sg13_lv_nmos w=8u l=0.3u ng=4   ; wider loads the pair node
-xrg_d fold_d gate_d vss rppd w=1u l=0.4u                ; 100 ohm, loop-gain probe point
-xsink_d xdrv gate_d vss vss sg13_lv_nmos w=6u l=0.13u ng=3    ; about 65 uA at rest
-xcc_d pgate_d gate_d cap_cmim w=10u l=10u               ; push device follows the fold
-xrb_d pgate_d bias_o vss rhigh w=0.5u l=150u            ; 400 kohm bias
-xpush_d xdrv pgate_d vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6  ; sources the crystal current
-xfold_d_off fold_d enb vss vss sg13_lv_nmos w=0.15u l=0.13u
+* input coupling, 36 fF in series
+xcc_a qd gate_a cap_cmim w=6u l=6u
+xcs_a gate_a vss cap_cmim w=9u l=9u
+xrg_a gate_a cas vss rhigh w=0.5u l=300u
+xcc_b qdb gate_b cap_cmim w=6u l=6u
+xcs_b gate_b vss cap_cmim w=9u l=9u
+xrg_b gate_b cas vss rhigh w=0.5u l=300u
+
+* steering pair
+* the tail current in xload_d sets the drive swing, which the follower passes
+* with a gain of about 0.77 (body effect), so xload_d is sized 1.3 times up.
+xpair_a ref_d gate_a tail vss sg13_lv_nmos w=2u l=0.13u
+xpair_b ref_n gate_b tail vss sg13_lv_nmos w=2u l=0.13u
+xload_d level ref_d vss rppd w=1u l=7u
+xload_n level ref_n vss rppd w=1u l=14u
+
+* xdrv flipped follower, cascoded
+xsrc_d fold bias_p vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+xcas_d fold cas fol_d vss sg13_lv_nmos w=8u l=0.13u ng=2
+xfol_d fol_d ref_d xdrv vss sg13_lv_nmos w=16u l=0.2u ng=4
+xsink_d xdrv sink_gate vss vss sg13_lv_nmos w=12u l=0.13u ng=6
+xfold_off sink_gate enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 xdrv_off xdrv enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* xneut flipped follower, a quarter scale
-xsrc_n fold_n bias_p vdd vdd sg13_lv_pmos w=2.6u l=0.5u
-xfol_n fold_n in_neut xneut vss sg13_lv_nmos w=1u l=0.13u
-xrg_n fold_n gate_n vss rppd w=1u l=0.4u
-xsink_n xneut gate_n vss vss sg13_lv_nmos w=1.6u l=0.13u
-xcc_n pgate_n gate_n cap_cmim w=5u l=5u
-xrb_n pgate_n bias_o vss rhigh w=0.5u l=150u
-xpush_n xneut pgate_n vdd vdd sg13_lv_pmos w=3.2u l=0.13u ng=2
-xfold_n_off fold_n enb vss vss sg13_lv_nmos w=0.15u l=0.13u
-xneut_off xneut enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+* class ab push
+xcp_d sink_gate push_d cap_cmim w=10u l=10u
+xrb_d push_d bias_o vss rhigh w=0.5u l=150u
+xpush_d xdrv push_d vdd vdd sg13_lv_pmos w=12u l=0.13u ng=6
 
-* neutralization, 1.4 pF
-* xneut swings about 16% more than the loaded xdrv, so 1.4 pF leaves the c0
-* residue small and of one sign (under-neutralized) at every corner.
-xcn xsns xneut cap_cmim w=30.5u l=30.5u
+* snubber
+* 33 ohm and 30 pF hold the loop's phase margin against the pin and c0 load.
+xsnub_r xdrv snub vss rppd w=4u l=0.5u
+xsnub_c snub vss cap_cmim w=140u l=140u
+
+* xneut flipped follower
+xsrc_n neut_fold bias_p vdd vdd sg13_lv_pmos w=1u l=0.5u
+xfol_n neut_fold ref_n xneut vss sg13_lv_nmos w=2.6u l=0.2u
+xsink_n xneut neut_gate vss vss sg13_lv_nmos w=1.5u l=0.13u
+xcp_n neut_gate push_n cap_cmim w=5u l=5u
+xrb_n push_n bias_o vss rhigh w=0.5u l=150u
+xpush_n xneut push_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u
+xneut_fold_off neut_gate enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xneut_off xneut enb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xneut_snub_r xneut neut_snub vss rppd w=2u l=3u
+xneut_snub_c neut_snub vss cap_cmim w=30u l=30u
+
+* neutralization
+* xneut swings twice xdrv, so cn is about half of c0.
+xcn xsns xneut cap_cmim w=21.5u l=21.5u
 
 * wire loads
 xcw_d xdrv vss cparasitic c=10f
 xcw_n xneut vss cparasitic c=10f
-xcw_g gate_a vss cparasitic c=5f
-xcw_h gate_b vss cparasitic c=5f
-.ends
+xcw_a gate_a vss cparasitic c=3f
+xcw_b gate_b vss cparasitic c=3f
+.ends xo_drv_core
