@@ -19,9 +19,9 @@ xinvn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
 xinvp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * bias
-xmb ib ib vss vss sg13_lv_nmos w=4u l=1u
-xleg pb ib vss vss sg13_lv_nmos w=4u l=1u
-xpb pb pb vdd vdd sg13_lv_pmos w=16u l=0.3u ng=4
+xmb ib ib vss vss sg13_lv_nmos w=8u l=2u
+xleg pb ib vss vss sg13_lv_nmos w=8u l=2u
+xpb pb pb vdd vdd sg13_lv_pmos w=20u l=0.3u ng=5
 xoffb ib enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 xoffp pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
@@ -31,24 +31,26 @@ xoffp pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xsrcb vb pb vdd vdd sg13_lv_pmos w=12u l=0.3u ng=3
 xrep vb vb vr vss sg13_lv_nmos w=8u l=0.3u ng=2
 xrd vr vr vd vss sg13_lv_nmos w=24u l=0.13u ng=6
-xrb vd vss vss rppd w=0.5u l=10u
+xrb vd vss vss rppd w=0.5u l=12u
 xcb vb vss cap_cmim w=40u l=40u
 xoffvb vb enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * common-gate input
-* its 33 uA returns through rf and the sink, so vtia rests 35 mV below xsns.
-xm1 a vb xsns vss sg13_lv_nmos w=48u l=0.3u ng=12
-xload a pb vdd vdd sg13_lv_pmos w=48u l=0.3u ng=12
-xro vtia a vss rhigh w=0.5u l=200u
+* xsink draws most of the input device's current straight from xsns, so rf
+* carries little dc and vtia rests within 15 mV of xsns.
+xm1 a vb xsns vss sg13_lv_nmos w=80u l=0.3u ng=20
+xload a pb vdd vdd sg13_lv_pmos w=120u l=0.3u ng=30
+xro vtia a vss rppd w=0.5u l=200u
+xsink xsns ib vss vss sg13_lv_nmos w=40u l=2u ng=5
 
 * sink gate, one bypassed drop below a
-xrls a gn vss rppd w=0.5u l=128u
+xrls a gn vss rppd w=0.5u l=134u
 xcls a gn cap_cmim w=18u l=18u
-xsls gn ib vss vss sg13_lv_nmos w=2u l=1u
+xsls gn ib vss vss sg13_lv_nmos w=4u l=2u
 xoffgn gn enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * push gate, ac-coupled, its rest current copied from pbo
-xlego pbo ib vss vss sg13_lv_nmos w=2u l=1u
+xlego pbo ib vss vss sg13_lv_nmos w=4u l=2u
 xpbo pbo pbo vdd vdd sg13_lv_pmos w=3u l=0.13u
 xcp a gp cap_cmim w=18u l=18u
 xrp gp pbo vss rhigh w=0.5u l=150u
