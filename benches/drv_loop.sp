@@ -77,19 +77,7 @@ reset
 ac dec 40 1e5 1e10
 wrdata drv_loop.txt ac1.v(sink_gate) ac1.i(v.xp.vtian) ac2.v(sink_gate) ac2.i(v.xp.vtian)
 
-* xneut loop margin, first and last unity crossings
-let dn = 2*(ac1.i(v.xp2.vtian)*ac2.v(neut_gate2) - ac1.v(neut_gate2)*ac2.i(v.xp2.vtian)) + ac1.v(neut_gate2) + ac2.i(v.xp2.vtian)
-let neut_loop = -1/(1 - 1/dn)
-let neut_mag = mag(neut_loop)
-let neut_phase = 180/pi*cph(neut_loop)
-meas ac neut_first when neut_mag=1 fall=1
-meas ac neut_last when neut_mag=1 fall=last
-meas ac neut_phase_first find neut_phase at=neut_first
-meas ac neut_phase_last find neut_phase at=neut_last
-let neut_a = 180 + neut_phase_first - 360*floor((neut_phase_first + 180)/360)
-let neut_b = 180 + neut_phase_last - 360*floor((neut_phase_last + 180)/360)
-let neut_margin_deg = (neut_a + neut_b - abs(neut_a - neut_b))/2
-echo "neut_margin_deg = $&neut_margin_deg"
+wrdata drv_neut.txt ac1.v(neut_gate2) ac1.i(v.xp2.vtian) ac2.v(neut_gate2) ac2.i(v.xp2.vtian)
 
 * small-signal gain from the inputs at rest
 alterparam tian_i=0
@@ -105,7 +93,7 @@ alterparam qac=0
 alterparam cmot=1e-24
 alterparam c3mot=1e-24
 reset
-tran 10p $&t_end 0 10p
+tran 25p $&t_end 0 25p
 let qdiff = v(qd) - v(qdb)
 let vc = v(xdrv)*cos(w*time)
 let vs = v(xdrv)*sin(w*time)
@@ -136,7 +124,7 @@ set cbs = $&cbs
 alterparam cmot=9.8201p
 alterparam c3mot=0.5f
 reset
-tran 10p $&t_end 0 10p
+tran 25p $&t_end 0 25p
 let vc = v(xdrv)*cos(w*time)
 let vs = v(xdrv)*sin(w*time)
 let ic = i(v.xq.vm)*cos(w*time)

@@ -82,3 +82,9 @@ def test_loop_margin_needs_its_file_name(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches/loop_margin.py")], capture_output=True, text=True,
                           env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 1 and "give the loop-gain file" in done.stderr
+
+
+def test_loop_margin_refuses_a_garbled_second_loop(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/loop_margin.py"), "loop.txt", "neut"],
+                          capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 1 and "give another loop as NAME=FILE" in done.stderr
