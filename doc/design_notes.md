@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the core, with its cause and the fix. Figures are from schematic runs at tt unless a corner is named.
+Each entry is a failure met while building the core, with its cause and the fix. Figures are from schematic runs at tt unless a corner is named. The first sections cover the first cut; the revision of the loop follows them.
 
 ## Whole core
 
@@ -44,3 +44,41 @@ Each entry is a failure met while building the core, with its cause and the fix.
 | The gain fell to 16 with long rhigh resistors on the outputs. | The rhigh model puts about half of its area and perimeter capacitance at each end. | A short rhigh at the output, a 2 pF coupling capacitor, and a DC-coupled q path. |
 | A 33 kohm preamplifier load pushed the pair into triode at ss_hot (gain 18). | 0.8 V drop at 1.08 V. | 28 kohm loads, with gain from the stage load ratio. |
 | The self-biased stage current spreads three times over the corners (62 to 186 uA at rest). | The inverter current follows the thresholds, not ib. | Open. A footer current source mirrored from ib is the next step. |
+
+## Revised TIA
+
+| failure | cause | fix |
+|---|---|---|
+| A folded NMOS stage into a common-source push-pull gave Rin of 39 ohm but 19.5 degrees of phase margin. | The gain-node pole sat near 40 MHz and the output pole near 170 MHz. | A common-gate input. |
+| A follower between the gain node and the output gates took the margin to -33 degrees. | Its pole landed near the driver and CN bump at 300 to 400 MHz. | Removed. |
+| AC-coupled complementary followers gave 60 to 92 degrees but Rin of 100 to 137 ohm. | Their 500 ohm output resistance loaded Rf, an output gain of 0.57. | A push-pull stage with gain and a local feedback resistor. |
+| The first common-gate bias left the input device in triode with 20 mV across it. | xsns rested at 0.66 V. | The gate-bias drop retuned. |
+| Input and load margins fell below 0.1 V hot and cold. | The gain node follows the sink's Vgs (75 mV over temperature) while xsns was a fixed drop, and an rhigh level shift added 40 mV. | xsns taken from a copy of the sink, the shift in rppd. The ss corners still end 0.01 to 0.03 V short (tia_margin, listed). |
+| With the revised driver the margin fell from 60.6 to 40.2 degrees. | The driver's low high-frequency impedance puts C0 and CN to AC ground, about 3.5 pF at xsns against the input device's 1/gm of 1.1 kohm, a pole near 50 MHz inside a loop crossing at 219 MHz. Two to four Cf units gave only 45 to 48 degrees, and 0.72 pF more at xsns gave 38. | The input current doubled (1/gm halved) with a sink at xsns that keeps the extra current out of Rf, and an rppd output-stage feedback: 61.0 to 62.6 degrees at every corner. |
+| A series rppd of 200 to 400 ohm at the input raised Rin at every corner with the same spread and cost 4 to 9 degrees. | fb joins xsns at the pad, so the resistor sits inside the loop, not in series with its closed-loop input. | Not used. |
+| Rin runs from 28 ohm (ff_cold) to 71 ohm (ss_hot) and Im(Zin) is +9 to +20 ohm. | The loop gain at fs tracks the output-stage current (37 to 95 uA over the corners) and lags about 55 degrees there; the amplifier's bandwidth stalls near 0.9 GHz. | Open. |
+
+## Revised driver
+
+| failure | cause | fix |
+|---|---|---|
+| Zout was 35 + j7 ohm. | The fold-node gain was limited by the short follower's intrinsic gain of about 16. | A cascode on the follower drain and 40 uA through it. |
+| An RC shelf on the fold node did nothing for Zout and cost margin. | The fold node is already capacitive at fs. | Removed. |
+| The margin fell to 28 degrees after the cascode. | The output pole from the pin and C0 load. | An RC snubber on xdrv, 33 ohm and 30 pF (69 degrees). |
+| xdrv sank by 40 to 90 mV while switching, with the follower and sink near triode. | The pair gates were biased at the level node, so the tail sat in triode at rest and drew more current when steered. | Gates biased 0.17 V above the level, a 2 um tail and more replica current. |
+| The level fell to 0.42 V with a wider tail mirror. | The tail took 15 uA and starved the replica. | Tail w=5u l=2u (9.3 uA) and a 19 uA feed. |
+| xdrv swung 13 mV for 17 mV at the reference. | The follower's body effect gives a gain of 0.77. | rppd loads sized 1.3 times up. |
+| The xneut loop had 37 degrees of margin. | The CN load on a flipped follower. | A small snubber on xneut (53 to 64 degrees). |
+| 15 to 20% overshoot after each edge. | Closed-loop peaking at 54 degrees of margin. | The larger snubber. |
+| Im(Zout) is +4.4 to +8.8 ohm. | About 100 fF on the fold node against the follower and output transconductances. | Open; about twice the follower and output current would be needed. |
+| CN times xneut cannot stay within 85 to 95% of C0 times xdrv at every corner. | The MIM moves by 10% at the cap corners while C0 is fixed. | CN centred between tt and ss; every corner stays under-neutralized. |
+
+## Revised comparator
+
+| failure | cause | fix |
+|---|---|---|
+| Tail currents came out at 33 and 81 uA instead of 25 and 50. | Narrow-width scaling between a 4 um diode and 10 to 20 um mirrors. | Every mirror made of 1 um fingers. |
+| Inverters of different length and size rested at different trip points, so qd sat at a rail. | The trip point depends on length, width and current density. | One inverter cell at one footer density, AC-coupled to one replica. |
+| Self-biased inverters with a shorted inverter load and a footer gave 2.9 ns of delay and 5.6 ns edges. | The load fights the main device and the footer starves the stage. | Plain inverters with bypassed footers. |
+| Two preamplifier stages gave 0.04 V/ns at the inverter input. | Too little gain. | A third rppd-loaded stage (gain 30 at fs). |
+| The degeneration lead gave only 8.5 degrees with 4 R by 5 C units. | gm Rs/2 near 0.5. | 6 R units in series by 5 C units in parallel, 12.3 degrees at tt. |
