@@ -25,25 +25,25 @@ set num_threads=1
 save v(src) v(xo.vcmp) v(xo.qd) v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1) v(xqc.n4)
 alterparam amp=0.09
 alterparam dxl=1f
-alterparam ipreset=80u
+alterparam ipreset=70u
 reset
 run
 wrdata phi_low.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1)-v(xqc.n4)
 alterparam amp=0.18
 alterparam dxl=1f
-alterparam ipreset=110u
+alterparam ipreset=120u
 reset
 run
 wrdata phi_high.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1)-v(xqc.n4)
 alterparam amp=0.18
 alterparam dxl=34n
-alterparam ipreset=140u
+alterparam ipreset=170u
 reset
 run
 wrdata phi_high_dx.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1)-v(xqc.n4)
 alterparam amp=0.09
 alterparam dxl=34n
-alterparam ipreset=170u
+alterparam ipreset=230u
 reset
 run
 wrdata phi_low_dx.txt v(src) v(xo.vcmp) v(xo.qd)-v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1)-v(xqc.n4)
