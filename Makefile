@@ -1,15 +1,24 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+LAYOUTS := xo_tia
 CONFIG := signoff/figxtal.toml
 CORNER ?= tt
 BENCH ?= osc
 
-.PHONY: deps build test run sim signoff results crossings clean
+.PHONY: deps build layout test run sim signoff results crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-build:
-	signoff validate $(CONFIG)
+build: layout
+	for config in signoff/*.toml; do signoff validate $$config || exit 1; done
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/mark_resistors.py
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	$(PYTHON) layout/mark_resistors.py $@
 
 test: deps
 	$(PYTHON) -m pytest -q tests

@@ -14,18 +14,18 @@ xq xdrv xsns xtal ipreset={ipreset} tkick=100n
 .tran 0.1n 3u 0 0.1n
 .control
 set num_threads=1
-save i(v.xq.vm) v(clk) i(v.xh.vsup) v(xq.n1) v(xq.n4) v(xdut.vtia) v(xdut.xcore.xtia.xamp.a) v(xdrv) v(xsns)
+save i(v.xq.vm) v(clk) i(v.xh.vsup) v(xq.n1) v(xq.n4) v(xdut.vtia) v(xdut.xcore.xtia.xamp_a) v(xdrv) v(xsns)
 alterparam ipreset=60u
 reset
 run
-wrdata steady_low.txt i(v.xq.vm) v(clk) i(v.xh.vsup) v(xq.n1)-v(xq.n4) v(xdut.vtia) v(xdut.xcore.xtia.xamp.a) v(xdrv) v(xsns)
+wrdata steady_low.txt i(v.xq.vm) v(clk) i(v.xh.vsup) v(xq.n1)-v(xq.n4) v(xdut.vtia) v(xdut.xcore.xtia.xamp_a) v(xdrv) v(xsns)
 alterparam ipreset=130u
 reset
 run
-wrdata steady_middle.txt i(v.xq.vm) v(clk) i(v.xh.vsup) v(xq.n1)-v(xq.n4) v(xdut.vtia) v(xdut.xcore.xtia.xamp.a) v(xdrv) v(xsns)
+wrdata steady_middle.txt i(v.xq.vm) v(clk) i(v.xh.vsup) v(xq.n1)-v(xq.n4) v(xdut.vtia) v(xdut.xcore.xtia.xamp_a) v(xdrv) v(xsns)
 alterparam ipreset=220u
 reset
 run
-wrdata steady_high.txt i(v.xq.vm) v(clk) i(v.xh.vsup) v(xq.n1)-v(xq.n4) v(xdut.vtia) v(xdut.xcore.xtia.xamp.a) v(xdrv) v(xsns)
+wrdata steady_high.txt i(v.xq.vm) v(clk) i(v.xh.vsup) v(xq.n1)-v(xq.n4) v(xdut.vtia) v(xdut.xcore.xtia.xamp_a) v(xdrv) v(xsns)
 .endc
 .end

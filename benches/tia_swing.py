@@ -9,13 +9,12 @@ import xomeas
 
 FREQUENCY = 16.0606e6
 PERIODS = 8
-DEVICES = ["xm1", "xload", "xmn", "xmp"]
 
 
 def measure():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / "tia_swing.txt"
-    t, columns = xomeas.read_wrdata(path, 2 + 2 * len(DEVICES))
-    vtia, crystal = columns[0], columns[1]
+    t, (vtia, crystal, gain_node, sense) = xomeas.read_wrdata(path, 4)
 
     # whole periods at the end of the record
     window = t >= t[-1] - PERIODS / FREQUENCY
@@ -26,21 +25,20 @@ def measure():
         raise xomeas.MeasureError("vtia does not swing")
     crystal_peak = abs(xomeas.fundamental(t, crystal, FREQUENCY, periods=PERIODS))
 
-    # drain-source margin over vdsat at the two peaks of vtia
-    peaks = [np.nonzero(window)[0][np.argmax(vtia[window])], np.nonzero(window)[0][np.argmin(vtia[window])]]
-    margins = {}
-    for number, name in enumerate(DEVICES):
-        vds, vdsat = np.abs(columns[2 + 2 * number]), np.abs(columns[3 + 2 * number])
-        margins[name] = min(float(vds[k] - vdsat[k]) for k in peaks)
-    worst = min(margins, key=margins.get)
+    # drain-source voltages of the input, its load and the two output devices, from nodes
+    vds = {
+        "input": gain_node[window] - sense[window],
+        "load": vdd - gain_node[window],
+        "sink": vtia[window],
+        "push": vdd - vtia[window],
+    }
 
     xomeas.emit("upper_mv", 1e3 * upper)
     xomeas.emit("lower_mv", 1e3 * lower)
     xomeas.emit("asymmetry_pct", 200 * abs(upper - lower) / (upper + lower))
     xomeas.emit("crystal_ua", 1e6 * crystal_peak)
-    xomeas.emit("margin_v", margins[worst])
-    for name in DEVICES:
-        xomeas.emit(f"margin_{name}_v", margins[name])
+    for name, values in vds.items():
+        xomeas.emit(f"vds_{name}_min_v", float(values.min()))
 
 
 if __name__ == "__main__":

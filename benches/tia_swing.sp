@@ -27,12 +27,7 @@ vsrc src 0 dc 0 ac 1 sin(0 {amp} {fs})
 xq src xsns_pin xtal lm=10u cm=9.8201p ipreset={preset} tkick={1/fs-0.5n}
 vsense xsns_pin xsns dc 0
 
-.save v(vtia) v(xsns) v(src) i(vsense) i(v.xq.vm)
-* gain-stage and output devices, for their drain-source margin
-.save @n.xtia.xamp.xm1.nsg13_lv_nmos[vds] @n.xtia.xamp.xm1.nsg13_lv_nmos[vdss]
-.save @n.xtia.xamp.xload.nsg13_lv_pmos[vds] @n.xtia.xamp.xload.nsg13_lv_pmos[vdss]
-.save @n.xtia.xamp.xmn.nsg13_lv_nmos[vds] @n.xtia.xamp.xmn.nsg13_lv_nmos[vdss]
-.save @n.xtia.xamp.xmp.nsg13_lv_pmos[vds] @n.xtia.xamp.xmp.nsg13_lv_pmos[vdss]
+.save v(vtia) v(xsns) v(src) i(vsense) i(v.xq.vm) v(xtia.xamp_a)
 
 .options reltol=1e-4
 .control
@@ -55,6 +50,6 @@ reset
 
 * the residue of the preset settles by 1 us, and the last eight periods are measured
 tran 0.05n 1.6u 1.0u
-wrdata tia_swing.txt v(vtia) i(v.xq.vm) @n.xtia.xamp.xm1.nsg13_lv_nmos[vds] @n.xtia.xamp.xm1.nsg13_lv_nmos[vdss] @n.xtia.xamp.xload.nsg13_lv_pmos[vds] @n.xtia.xamp.xload.nsg13_lv_pmos[vdss] @n.xtia.xamp.xmn.nsg13_lv_nmos[vds] @n.xtia.xamp.xmn.nsg13_lv_nmos[vdss] @n.xtia.xamp.xmp.nsg13_lv_pmos[vds] @n.xtia.xamp.xmp.nsg13_lv_pmos[vdss]
+wrdata tia_swing.txt v(vtia) i(v.xq.vm) v(xtia.xamp_a) v(xsns)
 .endc
 .end

@@ -62,8 +62,4 @@ xmn vtia gn vss vss sg13_lv_nmos w=40u l=0.13u ng=10
 xmp vtia gp vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
 xoffv vtia enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* wiring
-xcwa a vss cparasitic c=5f
-xcwx xsns vss cparasitic c=10f
-xcwv vtia vss cparasitic c=10f
 .ends xo_tia_amp
