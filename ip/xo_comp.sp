@@ -1,68 +1,141 @@
 .subckt xo_comp vdd vss en ib vtia q qd qdb
+* ports: vdd vss supply, en ib in, vtia in, q qd qdb out
 
-* enable inverter, minimum size
-Xenbn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xenbp enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* enable
+xenb_n enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
+xenb_p enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
-* reference diode, long for matching to the tail
-* the pair gates sit one resistor drop (0.1 V) above the diode, so the tail keeps its headroom
-Xdio nd nd vss vss sg13_lv_nmos w=2u l=1u
-XRbias ib nd vss rppd w=0.5u l=19.5u
-Xdiooff nd enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+* bias diode and input level
+* the pair gates sit 0.2 V above the diode, which is the tail headroom
+xdio nd nd vss vss sg13_lv_nmos w=4u l=1u ng=4
+xrlev ib nd vss rppd w=0.5u l=39u b=0
+xdio_off nd enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* input high-pass, 1 pF and 250 kohm
-* rppd keeps the lead within the resistor spread over temperature
-XCin vtia inp cap_cmim w=26u l=26u
-XRinp inp ib vss rppd w=0.5u l=486u
-XRinn inn ib vss rppd w=0.5u l=486u
-XCref inn vss cap_cmim w=26u l=26u
+* input coupling, 1 pF and 1 Mohm
+xcin vtia inp cap_cmim w=26u l=26u
+xrinp inp ib vss rhigh w=0.5u l=310u b=0
+xrinn inn ib vss rhigh w=0.5u l=310u b=0
+xcref inn vss cap_cmim w=26u l=26u
 
-* preamplifier, tail 4x the diode (40 uA)
-* wide pair in weak inversion for gm per current, 28 kohm loads for headroom at 1.08 V
-Xtail tail nd vss vss sg13_lv_nmos w=8u l=1u
-Xinp pm inp tail vss sg13_lv_nmos w=10u l=0.5u ng=4
-Xinn pp inn tail vss sg13_lv_nmos w=10u l=0.5u ng=4
-XRldm vdd pm vss rppd w=0.5u l=55u
-XRldp vdd pp vss rppd w=0.5u l=55u
+* first stage with the lead
+* the degeneration is built of the tia's rf and cf units (6 r in series, 5 c
+* in parallel), so its zero keeps a fixed ratio to rf cf and tracks the tia lag.
+xtail1p s1p nd vss vss sg13_lv_nmos w=8u l=1u ng=8
+xtail1n s1n nd vss vss sg13_lv_nmos w=8u l=1u ng=8
+xm1p d1n inp s1p vss sg13_lv_nmos w=8u l=0.5u
+xm1n d1p inn s1n vss sg13_lv_nmos w=8u l=0.5u
+xrl1n vdd d1n vss rppd w=0.5u l=29u b=0
+xrl1p vdd d1p vss rppd w=0.5u l=29u b=0
+xrs1 s1p sa vss rppd w=2u l=7.5u b=0
+xrs2 sa sb vss rppd w=2u l=7.5u b=0
+xrs3 sb sc vss rppd w=2u l=7.5u b=0
+xrs4 sc sd vss rppd w=2u l=7.5u b=0
+xrs5 sd se vss rppd w=2u l=7.5u b=0
+xrs6 se s1n vss rppd w=2u l=7.5u b=0
+xcs1 s1p s1n cap_cmim w=13u l=13u
+xcs2 s1p s1n cap_cmim w=13u l=13u
+xcs3 s1p s1n cap_cmim w=13u l=13u
+xcs4 s1p s1n cap_cmim w=13u l=13u
+xcs5 s1p s1n cap_cmim w=13u l=13u
 
-* gain stages and power-down clamps
-Xsd vdd vss en enb pm qd xo_comp_stage
-Xsdb vdd vss en enb pp qdb xo_comp_stage
-Xqdoff qd enb vss vss sg13_lv_nmos w=0.3u l=0.13u
-Xqdboff qdb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* second and third stages
+xtail2 s2 nd vss vss sg13_lv_nmos w=12u l=1u ng=12
+xm2p d2p d1n s2 vss sg13_lv_nmos w=8u l=0.13u ng=2
+xm2n d2n d1p s2 vss sg13_lv_nmos w=8u l=0.13u ng=2
+xrl2p vdd d2p vss rppd w=0.5u l=29u b=0
+xrl2n vdd d2n vss rppd w=0.5u l=29u b=0
+xtail3 s3 nd vss vss sg13_lv_nmos w=12u l=1u ng=12
+xm3p d3n d2p s3 vss sg13_lv_nmos w=8u l=0.13u ng=2
+xm3n d3p d2n s3 vss sg13_lv_nmos w=8u l=0.13u ng=2
+xrl3p vdd d3p vss rppd w=0.5u l=29u b=0
+xrl3n vdd d3n vss rppd w=0.5u l=29u b=0
 
-* clock path to q
-* qd rests at the trip point of this inverter (same ratio and length as the stage), so it is direct-coupled
-Xqan qa qd vss vss sg13_lv_nmos w=0.3u l=0.3u
-Xqap qa qd vdd vdd sg13_lv_pmos w=0.6u l=0.3u
-Xqbn q qa vss vss sg13_lv_nmos w=0.5u l=0.13u
-Xqbp q qa vdd vdd sg13_lv_pmos w=1u l=0.13u
+* footer bias
+* the second inverters and the clock path take their footer bias through
+* filters of their own. on nd itself the kick of their footer drains moves
+* every tail and footer and closes a common-mode loop through both chains.
+xrnf2 nd nf2 vss rhigh w=0.5u l=75u b=0
+xrnf3 nd nf3 vss rhigh w=0.5u l=75u b=0
+
+* trip replicas, one for each cell kind
+xrep1_n trip1 trip1 vrep1 vss sg13_lv_nmos w=1u l=0.13u ng=2
+xrep1_p trip1 trip1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xrep1_f vrep1 nd vss vss sg13_lv_nmos w=2u l=2u ng=2
+xrep1_off trip1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xcrep1 trip1 vss cap_cmim w=20u l=20u
+xrep_n trip trip vrep vss sg13_lv_nmos w=4u l=0.13u ng=8
+xrep_p trip trip vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8
+xrep_f vrep nf2 vss vss sg13_lv_nmos w=8u l=10u ng=8
+xrep_off trip en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xcrep trip vss cap_cmim w=20u l=20u
+
+* rest level for the second inverters
+* xrl2 bounds their gain into a divider of its own. returned to trip, it
+* closed a loop through the g2 bias.
+xrmid_t vdd mid vss rhigh w=0.5u l=150u b=0
+xrmid_b mid mid_en vss rhigh w=0.5u l=150u b=0
+xmid_sw mid_en en vss vss sg13_lv_nmos w=0.5u l=0.13u
+xcmid mid vss cap_cmim w=20u l=20u
+
+* squaring chains
+xsqd vdd vss nd nf2 trip1 trip mid d3n qd pre xo_comp_chain
+xsqdb vdd vss nd nf2 trip1 trip mid d3p qdb preb xo_comp_chain
+xqd_off qd enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xqdb_off qdb enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* clock path from the qdb chain, in phase with qd
+xqa_n qa preb vqa vss sg13_lv_nmos w=0.5u l=0.13u
+xqa_p qa preb vdd vdd sg13_lv_pmos w=1u l=0.13u
+xqa_f vqa nf3 vss vss sg13_lv_nmos w=1u l=10u
+xcqa vqa vss cap_cmim w=10u l=10u
+xq_n q qa vq vss sg13_lv_nmos w=1u l=0.13u ng=2
+xq_p q qa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xq_f vq nf3 vss vss sg13_lv_nmos w=2u l=10u ng=2
+xcq vq vss cap_cmim w=10u l=10u
+xq_off q en vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 
 * wiring estimate
-Xcwqd qd vss cparasitic c=3f
-Xcwqdb qdb vss cparasitic c=3f
-Xcwpm pm vss cparasitic c=2f
-Xcwpp pp vss cparasitic c=2f
-.ends
+xcw1 d1n vss cparasitic c=2f
+xcw2 d1p vss cparasitic c=2f
+xcw3 d2n vss cparasitic c=2f
+xcw4 d2p vss cparasitic c=2f
+xcw5 d3n vss cparasitic c=2f
+xcw6 d3p vss cparasitic c=2f
+xcw7 qd vss cparasitic c=3f
+xcw8 qdb vss cparasitic c=3f
+.ends xo_comp
 
-.subckt xo_comp_stage vdd vss en enb in out
-XCc in g cap_cmim w=36.5u l=36.5u
+.subckt xo_comp_chain vdd vss nd nf2 trip1 trip mid in out n2
+* ports: vdd vss supply, nd nf2 trip1 trip mid in, in in, out n2 out
 
-* enable switches, wide so the rails barely drop
-Xhead vh enb vdd vdd sg13_lv_pmos w=4u l=0.13u
-Xfoot vl en vss vss sg13_lv_nmos w=2u l=0.13u
+* the inverters are ac-coupled onto replicas of their cells and close no dc
+* loop of their own. a footer with its bypass capacitor integrates, and a
+* self-bias loop around it relaxes.
 
-* main inverter, l=0.3u keeps vthn + vthp under 0.8 V at ss and -40 C
-Xmn out g vl vss sg13_lv_nmos w=1.2u l=0.3u
-Xmp out g vh vdd sg13_lv_pmos w=2.4u l=0.3u
+* first inverter
+* xrl1 bounds the gain, so that an offset cannot pin n1 at a rail.
+xcc1 in g1 cap_cmim w=18u l=18u
+xrb1 g1 trip1 vss rhigh w=0.5u l=150u b=0
+xrl1 n1 trip1 vss rhigh w=0.5u l=40u b=0
+xn1 n1 g1 v1 vss sg13_lv_nmos w=2u l=0.13u ng=4
+xp1 n1 g1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xf1 v1 nd vss vss sg13_lv_nmos w=4u l=2u ng=4
+xcf1 v1 vss cap_cmim w=14u l=14u
 
-* shorted inverter load, about 1/10 of the main one, sets the stage gain near 5
-Xln out out vl vss sg13_lv_nmos w=0.15u l=0.4u
-Xlp out out vh vdd sg13_lv_pmos w=0.3u l=0.4u
+* second inverter
+xcc2 n1 g2 cap_cmim w=18u l=18u
+xrb2 g2 trip vss rhigh w=0.5u l=150u b=0
+xrl2 n2 mid vss rhigh w=0.5u l=40u b=0
+xn2 n2 g2 v2 vss sg13_lv_nmos w=4u l=0.13u ng=8
+xp2 n2 g2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=8
+xf2 v2 nf2 vss vss sg13_lv_nmos w=8u l=10u ng=8
+xcf2 v2 vss cap_cmim w=20u l=20u
 
-* the midpoint capacitor keeps the bias feedback from loading g at 16 MHz
-* (no miller multiplication), so 2 pF and 590 kohm put the high-pass near 130 kHz
-XRf1 out fm vss rhigh w=0.5u l=100u
-XRf2 fm g vss rhigh w=0.5u l=200u
-XCfm fm vss cap_cmim w=26u l=26u
-.ends
+* output inverter into the driver
+* no footer here. the pmos copies the replica current and out rests low, since
+* the kick of a footer this size on its bias started the common-mode loop.
+xcc3 n2 g3 cap_cmim w=18u l=18u
+xrb3 g3 trip vss rhigh w=0.5u l=75u b=0
+xn3 out g3 vss vss sg13_lv_nmos w=12u l=0.13u ng=24
+xp3 out g3 vdd vdd sg13_lv_pmos w=24u l=0.13u ng=24
+.ends xo_comp_chain
