@@ -11,7 +11,7 @@ ren enp en 1k
 xdut vdd 0 ibias en xdrv xsns clk figxtal
 xq xdrv xsns xtal ipreset={ipreset} tkick=100n
 
-.tran 0.1n 3u 0 0.1n
+.tran 0.1n 2.2u 0 0.1n
 .control
 set num_threads=1
 save i(v.xq.vm) v(clk) i(v.xh.vsup) v(xq.n1) v(xq.n4) v(xdut.vtia) v(xdut.xcore.xtia.xamp_a) v(xdrv) v(xsns)
