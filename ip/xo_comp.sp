@@ -17,8 +17,8 @@ xrinp inp ib vss rhigh w=0.5u l=310u b=0
 xrinn inn ib vss rhigh w=0.5u l=310u b=0
 xcref inn vss cap_cmim w=26u l=26u
 
-* first stage with the lead
-* the degeneration is built of the tia's rf and cf units (6 r in series, 5 c
+* first stage with half the lead
+* the degeneration is built of the tia's rf and cf units (8 r in series, 8 c
 * in parallel), so its zero keeps a fixed ratio to rf cf and tracks the tia lag.
 xtail1p s1p nd vss vss sg13_lv_nmos w=8u l=1u ng=8
 xtail1n s1n nd vss vss sg13_lv_nmos w=8u l=1u ng=8
@@ -26,24 +26,48 @@ xm1p d1n inp s1p vss sg13_lv_nmos w=8u l=0.5u
 xm1n d1p inn s1n vss sg13_lv_nmos w=8u l=0.5u
 xrl1n vdd d1n vss rppd w=0.5u l=29u b=0
 xrl1p vdd d1p vss rppd w=0.5u l=29u b=0
-xrs1 s1p sa vss rppd w=2u l=7.5u b=0
-xrs2 sa sb vss rppd w=2u l=7.5u b=0
-xrs3 sb sc vss rppd w=2u l=7.5u b=0
-xrs4 sc sd vss rppd w=2u l=7.5u b=0
-xrs5 sd se vss rppd w=2u l=7.5u b=0
-xrs6 se s1n vss rppd w=2u l=7.5u b=0
-xcs1 s1p s1n cap_cmim w=13u l=13u
-xcs2 s1p s1n cap_cmim w=13u l=13u
-xcs3 s1p s1n cap_cmim w=13u l=13u
-xcs4 s1p s1n cap_cmim w=13u l=13u
-xcs5 s1p s1n cap_cmim w=13u l=13u
+xlead1_r1 s1p lead1_1 vss rppd w=2u l=7.5u b=0
+xlead1_r2 lead1_1 lead1_2 vss rppd w=2u l=7.5u b=0
+xlead1_r3 lead1_2 lead1_3 vss rppd w=2u l=7.5u b=0
+xlead1_r4 lead1_3 lead1_4 vss rppd w=2u l=7.5u b=0
+xlead1_r5 lead1_4 lead1_5 vss rppd w=2u l=7.5u b=0
+xlead1_r6 lead1_5 lead1_6 vss rppd w=2u l=7.5u b=0
+xlead1_r7 lead1_6 lead1_7 vss rppd w=2u l=7.5u b=0
+xlead1_r8 lead1_7 s1n vss rppd w=2u l=7.5u b=0
+xlead1_c1 s1p s1n cap_cmim w=13u l=13u
+xlead1_c2 s1p s1n cap_cmim w=13u l=13u
+xlead1_c3 s1p s1n cap_cmim w=13u l=13u
+xlead1_c4 s1p s1n cap_cmim w=13u l=13u
+xlead1_c5 s1p s1n cap_cmim w=13u l=13u
+xlead1_c6 s1p s1n cap_cmim w=13u l=13u
+xlead1_c7 s1p s1n cap_cmim w=13u l=13u
+xlead1_c8 s1p s1n cap_cmim w=13u l=13u
 
-* second and third stages
-xtail2 s2 nd vss vss sg13_lv_nmos w=12u l=1u ng=12
-xm2p d2p d1n s2 vss sg13_lv_nmos w=8u l=0.13u ng=2
-xm2n d2n d1p s2 vss sg13_lv_nmos w=8u l=0.13u ng=2
+* second stage with the other half of the lead, the same units
+xtail2p s2p nd vss vss sg13_lv_nmos w=6u l=1u ng=6
+xtail2n s2n nd vss vss sg13_lv_nmos w=6u l=1u ng=6
+xm2p d2p d1n s2p vss sg13_lv_nmos w=8u l=0.13u ng=2
+xm2n d2n d1p s2n vss sg13_lv_nmos w=8u l=0.13u ng=2
+xlead2_r1 s2p lead2_1 vss rppd w=2u l=7.5u b=0
+xlead2_r2 lead2_1 lead2_2 vss rppd w=2u l=7.5u b=0
+xlead2_r3 lead2_2 lead2_3 vss rppd w=2u l=7.5u b=0
+xlead2_r4 lead2_3 lead2_4 vss rppd w=2u l=7.5u b=0
+xlead2_r5 lead2_4 lead2_5 vss rppd w=2u l=7.5u b=0
+xlead2_r6 lead2_5 lead2_6 vss rppd w=2u l=7.5u b=0
+xlead2_r7 lead2_6 lead2_7 vss rppd w=2u l=7.5u b=0
+xlead2_r8 lead2_7 s2n vss rppd w=2u l=7.5u b=0
+xlead2_c1 s2p s2n cap_cmim w=13u l=13u
+xlead2_c2 s2p s2n cap_cmim w=13u l=13u
+xlead2_c3 s2p s2n cap_cmim w=13u l=13u
+xlead2_c4 s2p s2n cap_cmim w=13u l=13u
+xlead2_c5 s2p s2n cap_cmim w=13u l=13u
+xlead2_c6 s2p s2n cap_cmim w=13u l=13u
+xlead2_c7 s2p s2n cap_cmim w=13u l=13u
+xlead2_c8 s2p s2n cap_cmim w=13u l=13u
 xrl2p vdd d2p vss rppd w=0.5u l=29u b=0
 xrl2n vdd d2n vss rppd w=0.5u l=29u b=0
+
+* third stage
 xtail3 s3 nd vss vss sg13_lv_nmos w=12u l=1u ng=12
 xm3p d3n d2p s3 vss sg13_lv_nmos w=8u l=0.13u ng=2
 xm3n d3p d2n s3 vss sg13_lv_nmos w=8u l=0.13u ng=2
