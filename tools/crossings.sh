@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# writes doc/crossings.md; each bench at each crossing runs on one thread, two at a time
+# writes doc/crossings.md; each bench at each crossing runs on one thread, four at a time
 set -uo pipefail
 config=crossings/crossings.toml
 benches=(tia_loop comp_tran drv_loop c0_loop kloop)
@@ -11,7 +11,7 @@ for bench in "${benches[@]}"; do
   for corner in "${corners[@]}"; do
     echo "$bench $corner"
   done
-done | xargs -P 2 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" > '"$out"'/"$0.$1.log" 2>&1; echo $? > '"$out"'/"$0.$1.rc"'
+done | xargs -P 4 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" > '"$out"'/"$0.$1.log" 2>&1; echo $? > '"$out"'/"$0.$1.rc"'
 
 {
   echo "# Crossings"

@@ -82,3 +82,34 @@ Each entry is a failure met while building the core, with its cause and the fix.
 | Self-biased inverters with a shorted inverter load and a footer gave 2.9 ns of delay and 5.6 ns edges. | The load fights the main device and the footer starves the stage. | Plain inverters with bypassed footers. |
 | Two preamplifier stages gave 0.04 V/ns at the inverter input. | Too little gain. | A third rppd-loaded stage (gain 30 at fs). |
 | The degeneration lead gave only 8.5 degrees with 4 R by 5 C units. | gm Rs/2 near 0.5. | 6 R units in series by 5 C units in parallel, 12.3 degrees at tt. |
+
+## Pulling
+
+The pulling bench opens the loop at vtia and splits phi into lines, each the phase from one node to the next at the unity point: the comparator line runs from its input to qd - qdb and holds the lead, the driver line from qd - qdb to xdrv, the crystal line from xdrv to the motional current (Rtot, C0 and the pins, and the reactances Im(Zout) + Im(Zin) of the loop), and the TIA line from the motional current to vtia. The lines add up to phi. A lag is negative.
+
+### Attempts
+
+| attempt | what changed | tt | ss_cold | ss_hot | ff_cold | spread at tt |
+|---|---|---|---|---|---|---|
+| first cut | (first-cut blocks, old open-loop bench) | -18.1 ppm | | -43.7 ppm | -9.1 ppm | 15.9 ppm |
+| 1 | revised TIA (schematic) and driver, first-cut comparator | -11.5 ppm | -16.1 ppm | -21.6 ppm | -6.1 ppm | 11.7 ppm (TIA extracted) |
+| 2 | revised comparator with a +12 degree lead of 6 R and 5 C units in its first stage, TIA extracted | -9.4 ppm | | | | |
+| 3 | the lead split over the first two stages, 8 R and 8 C units each, TIA extracted | -0.18 ppm | -4.14 ppm | -4.72 ppm | +1.29 ppm | 2.77 ppm |
+
+Attempt 1 was run by `signoff sim signoff/figxtal.toml pulling --corner ...` and `... pulling_spread --corner tt`, attempts 2 and 3 the same way. Attempt 2 was run at tt only, which showed the lead to be about 20 degrees short.
+
+### Budget at attempt 3
+
+| line, signed at fs | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| comparator, lead included (deg) | +27.30 | +20.93 | +23.01 | +29.46 |
+| driver (deg) | -4.53 | -5.96 | -5.06 | -4.82 |
+| crystal, C0, pins and loop reactance (deg) | -16.97 | -16.87 | -17.86 | -15.32 |
+| TIA (deg) | -6.22 | -7.26 | -8.26 | -4.62 |
+| source resistance (deg) | -0.02 | -0.02 | -0.02 | -0.02 |
+| sum = phi (deg) | -0.44 | -9.18 | -8.20 | +4.68 |
+| Rtot, dX method (ohm) | 78.8 | 87.8 | 112.2 | 54.1 |
+| steady amplitude at vtia (mV) and crystal current (uA) | 116, 125 | 125, 125 | 87, 87 | 158, 187 |
+| signed pulling (ppm) | -0.18 | -4.14 | -4.72 | +1.29 |
+
+The crystal line is the largest lag after the lead. It holds about 17 degrees of loop reactance, Im(Zin) of the TIA (+9 to +20 ohm) and Im(Zout) of the driver (+4 to +9 ohm), both inductive because the amplifiers' loop gains lag at fs. The comparator line moves by 8.5 degrees from ff_cold to ss_cold because its gate delay (1.0 to 1.7 ns in comp_tran) is not yet small. Both exceed their shares of the budget (2.5 ohm and 4 degrees from tt to any corner), so the corners sit within 5 ppm only because their shifts partly cancel.
