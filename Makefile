@@ -23,13 +23,13 @@ build/layout/%.gds: layout/%.tcl layout/mark_resistors.py
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-run: deps
+run: deps layout
 	bash tools/run_tt.sh
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 results:

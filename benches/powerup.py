@@ -15,7 +15,7 @@ def measure():
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     t, (current, tia, high, low, mirror, middle) = xomeas.read_wrdata(Path(os.environ.get("SIGNOFF_DIR", ".")) / "powerup.txt", 6)
     quiet = (t >= ENABLE) & (t < SEED)
-    settled = [xomeas.settle_time(t[quiet], node[quiet]) - ENABLE for node in (tia, high, low, mirror, middle)]
+    settled = [xomeas.settle_time(t[quiet], node[quiet], floor=0.01 * vdd) - ENABLE for node in (tia, high, low, mirror, middle)]
     xomeas.emit("settle_us", 1e6 * max(settled))
     after = t >= SEED + 0.5e-6
     xomeas.emit("spurious_pct", 100 * xomeas.spurious_ratio(t[after], high[after] - low[after], F, 40e6))

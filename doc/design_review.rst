@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading it against the specification, working concrete cases by hand at the worst corner. A second reading added cases C1 to C3. Each row gives the failing case, its severity, the fix or the reason for none, the run that covers it, and what that run shows today. Figures are from schematic runs at tt (``signoff sim signoff/figxtal.toml BENCH --corner tt``) unless a corner is named. Corner closure is open, so most rows show the typical corner only.
+The plan was reviewed before design by reading it against the specification, working concrete cases by hand at the worst corner, and the revision after the first cut was read again (R12 to R18). A second reading of the first plan added cases C1 to C3. Each row gives the failing case, its severity, the fix or the reason for none, the run that covers it, and what that run shows today. Today's figures are from ``signoff run signoff/figxtal.toml`` and ``signoff run signoff/xo_tia.toml`` with the TIA as its extracted layout and the other blocks as schematics, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -16,80 +16,80 @@ The plan was reviewed before design by reading it against the specification, wor
    * - R1
      - TIA phase margin near 35 to 39 degrees with a 4.4 pF input node and no Cf.
      - blocking
-     - MIM Cf across Rf. The first cut needed 1 pF, not 0.3 pF, because the gain node pole sits near 40 MHz.
-     - tia_loop, row tia_phase_margin
-     - 68.0 degrees at tt and 60.1 to 79.9 degrees over the four corners, at the worst unity crossing with the real bias, driver and comparator around the TIA. Met.
+     - MIM Cf across Rf. In the revision the common-gate input runs at twice the current, because the revised driver puts C0 and CN to AC ground at xsns (see the design notes); Cf stays one unit.
+     - tia_loop, row tia_phase_margin (figxtal and xo_tia)
+     - 57.8 to 58.6 degrees over the four corners with the TIA extracted (signoff/xo_tia.toml, SIGNOFF PASS, and the whole core's tia_loop). Met.
    * - R2
      - The TIA follower runs out of headroom at the positive peak at ss_cold, clipping the top of each cycle.
      - blocking
-     - Long input device and a 0.2 um follower, with a resistive load that pulls the gain node up at the peak.
-     - steady, rows tia_headroom and tia_symmetry
-     - Headroom 0.36 V at tt and 0.12 V at ss_cold (met). The peaks differ by 18.6% at tt and up to 25% at ss_cold, from spikes above the fifth harmonic, so tia_symmetry is open.
+     - Class-AB push-pull output with local feedback from a common-gate input, so no follower gate has to rise towards the supply.
+     - steady (rows tia_headroom, tia_symmetry), tia_swing
+     - Supply less the gain node at the positive peak 0.21 V (ss_cold) to 0.52 V, peaks within 1.13%. Met. The drain-source margin over vdsat (tia_margin) was 0.082 to 0.097 V at the ss corners on the schematic and is listed.
    * - R3
      - A 20 uA follower driver has about 10 + j200 ohm output impedance, 50 ppm of pulling.
      - blocking
-     - Class-AB flipped follower with about 135 uA.
-     - drv_loop, row driver_phase_margin
-     - Zout 42.7 + j4.8 ohm and 41.0 degrees of phase margin at tt. Both miss their targets.
+     - Cascoded flipped followers with class-AB push devices from a quiet level reference, 125 uA at tt, and an RC snubber for the local loop's margin.
+     - drv_loop (row driver_phase_margin)
+     - Zout 6.6 + j6.6 ohm at tt and 3.1 + j4.4 to 11.8 + j8.9 ohm over the corners, local margin 67.3 to 72.3 degrees (met). Im(Zout) misses its +/-2 ohm share and Re(Zout) its 10 ohm at ss_hot (see the design notes).
    * - R4
      - The C0 loop oscillates near 200 MHz from rest when the comparator is fast.
      - blocking
-     - CN from the inverted xneut, sized so that the residue keeps one sign at every cap corner. The first closed loop still oscillated at 160 to 240 MHz because a steered driver pair raised the loop gain tenfold, and at ff_cold an over-sized CN put a spike on vtia at every edge (see the design notes). The steering stage was rebuilt and CN cut to 1.4 pF, which leaves the residue under-neutralized at every corner.
+     - CN from the inverted xneut, sized so that the residue keeps one sign at every cap corner (0.69 pF against an xneut that swings twice xdrv).
      - c0_loop (row c0_loop), powerup (row powerup_spurious)
-     - c0_loop -12.0 dB at tt and -6.7 to -15.8 dB over the corners (met). powerup spurious 5.2% at tt, at most 8.1% over the corners (met).
+     - c0_loop -12.5 dB at tt, -7.9 and -9.0 dB at ss_hot and ff_cold, but +18.9 dB at ss_cold, where the revised comparator's small-signal gain at rest is about 12,000 (listed). powerup from rest with a 0.5 uA seed shows lines above 40 MHz at 90% of the 16 MHz line at tt (listed).
    * - R5
      - The pulling budget did not close at ss_hot (5.3 to 5.7 ppm).
      - major
-     - Budget kept as signed reactances, lead at the comparator input.
+     - Budget kept as signed lines; a lead of the TIA's unit devices in the comparator cancels the sum at tt.
      - pulling, row pulling
-     - -18.1 ppm at tt, 9.1 to 43.7 ppm in magnitude over the corners: the TIA lag (7.9 degrees), comparator delay (about 0.9 ns) and driver delay (1.1 ns) are not yet offset by the 2 degree lead. Open.
+     - -0.18 ppm at tt, -4.14, -4.72 and +1.29 ppm at ss_cold, ss_hot and ff_cold (met), after three recorded attempts (design notes, Pulling).
    * - R6
      - Rdrv and Rin from .ac are not the large-signal values.
      - major
-     - Rtot from the phase change of a 3.43 ohm series reactance in the open-loop transient.
-     - pulling
-     - rtot 163 ohm at tt, against 147 ohm from the .ac figures of drv_loop (42.7 ohm) and tia_loop (97 ohm) plus Rn and the pins, 11% apart, so the .ac values are not yet quoted as Rdrv and Rin.
+     - Rtot from the phase change of a 3.43 ohm series reactance in the open-loop transient at the unity point.
+     - pulling, kloop
+     - Rtot 78.8 ohm at tt from the dX method against 66.1 ohm small-signal in kloop; 54.1 to 112.2 ohm over the corners, outside the 55 to 80 ohm window at ss_hot and at the floor at ff_cold.
    * - R7
      - Benches on unreal waveforms: DC through Rn, steep edges at the comparator, power read before steady state, uic skipping the operating point.
      - major
-     - Rn in series with an LC tuned to fs (10 uH, 9.82 pF) inside C0 and the pins, so the comparator sees a sine; steady figures interpolated to the equilibrium of two kicked runs; the preset is a step after the operating point.
-     - steady, pulling, phi_check (row phi_agreement), unit tests of the phase measurement
-     - Open-loop phi -20.9 and closed-loop -24.3 degrees at tt, a 3.4 degree gap (8.3 at ss_hot) against the 1 degree row. Open.
+     - The oscillator loop is opened at vtia, where the signal is a sine: a source at fs drives the comparator through the TIA's output resistance and a replica comparator loads the TIA; the crystal is Rn with an LC tuned to fs inside C0 and the pins; two amplitudes are interpolated to the unity point; steady figures are interpolated to the equilibrium of three kicked runs; the preset is a step after the operating point.
+     - pulling, phi_check (row phi_agreement), steady, unit tests of the phase and unity-point measurements
+     - The open loop at its unity point and the closed loop at its equilibrium agree within 0.13 to 0.30 degrees at tt, ss_cold and ff_cold, and 1.16 degrees at ss_hot (listed). Pulling by the open loop (-0.18 ppm at tt) and by the closed loop's reactance agree within 0.1 ppm.
    * - R8
      - Pulling spread taken from magnitudes.
      - major
      - Signed pulling, spread as largest minus smallest.
      - pulling_spread, unit tests of the spread
-     - 15.9 ppm at tt, all nine points negative. Open with the pulling work.
+     - 2.77 ppm at tt (-1.35 to +1.42 ppm over the nine points), against 2 ppm. Listed with its best figure after three attempts.
    * - R9
      - Self-biased inverters trip in weak inversion at ss_cold.
      - major
-     - 0.3 um stage inverters in the comparator.
-     - comparator block bench at ss_cold, pulling at ss_cold
-     - 1.24 ns comparator delay at ss_cold in the block bench. Open.
+     - The comparator's inverters are AC-coupled onto replicas of their own cells with footers mirrored from ib.
+     - comp_tran at ss_cold, pulling at ss_cold
+     - The comparator's gate delay is 1.2 ns at tt and 1.7 ns at ss_cold in comp_tran (its own bench, schematic); its inverters still use 0.13 um devices (listed in the design notes).
    * - R10
      - Start-up time left out the limiting phase.
      - major
      - k of at least 5 at every corner with the full t90 formula.
-     - kloop (rows start_gain, start_gain_mismatch), powerup growth_per_ms
-     - k = 5.49 at tt, 3.24 at ss_hot (open). powerup grows at 20.3 per ms, against 21.5 per ms from k and rtot.
+     - kloop (rows start_gain, start_gain_mismatch, start_time)
+     - k 20.8 at tt and 23.4 to 37.1 at ss_hot and ff_cold (met); t90 1.39 ms at tt. At ss_cold k reads 2,932 with a small-signal Rtot of 4 ohm, the same rest-state fault as R4, and t90 reads 18.9 ms (row start_time, listed).
    * - R11
      - The phase-noise statement quoted Leeson's formula at 1 Hz.
      - major
      - Statement corrected, row judged on the .noise estimate.
      - phase_noise, unit tests of the Leeson helper
-     - The estimate is dominated by driver bias noise today (see the design notes).
+     - -59.9 dBc/Hz at tt, an estimate; the bias noise of the driver and comparator dominates. Stretch row, not met.
    * - C1
      - A comparator offset can hold the driver at one limit at rest, and no row would show it.
      - major
-     - Every stage after the TIA is AC-coupled, the driver inputs included, so no DC offset reaches the driver pair.
+     - Every stage after the TIA is AC-coupled, the driver inputs included.
      - kloop with 20 fixed-seed mismatch samples (row start_gain_mismatch)
-     - k stays at 5.14 or more in all 20 samples at tt (met).
+     - k is 15.9 to 24.3 over 20 fixed-seed samples at tt (met).
    * - C2
      - The open-loop pulling bench passed the square wave through Rn and a DC block, so the comparator saw steep edges and the lead did not act.
      - major
-     - Rn with a series LC tuned to fs (10 uH, 9.82 pF) inside C0; the 1 degree agreement is a row.
-     - pulling, phi_check (row phi_agreement)
+     - The loop is opened at vtia with the crystal as Rn and an LC tuned to fs (see R7).
+     - pulling, phi_check
      - See R7.
    * - C3
      - The control logic would count noise-driven edges at start-up and could leave its clock gate open when en falls.
@@ -97,3 +97,45 @@ The plan was reviewed before design by reading it against the specification, wor
      - The control logic is not built yet. Its plan closes the gate before the core's en falls, clears asynchronously, and releases the counter only from an amplitude detector on vtia.
      - logic, logic_reset (not built)
      - Listed as pending.
+   * - R12
+     - TIA output bottoms out: vtia rests at the input device's Vgs and the negative peak clips at the revision's larger current.
+     - blocking
+     - vtia's rest level comes from the common-gate input's gate bias (a replica stack fed from ib), at least 0.36 V, with both peaks checked.
+     - steady (rows tia_floor, tia_symmetry), tia_swing
+     - vtia rests at 0.40 V at tt (tia_swing); the low peak in closed loop is 0.24 V (ff_cold) to 0.35 V, and the peaks agree within 1.13% at every corner (met).
+   * - R13
+     - The corner column of the pulling budget did not add up linearly.
+     - major
+     - The pulling bench prints each block's signed line and their sum beside phi at every corner; the design notes keep the table.
+     - pulling (budget_sum_deg against phi_deg)
+     - budget_sum_deg equals phi_deg at every corner; the table is in the design notes.
+   * - R14
+     - k of at least 5 does not hold the 3 ms start-up at low Rtot.
+     - major
+     - kloop prints t90_ms from the start-up formula with its own k, small-signal Rtot and limiting current, against a project row of 2.7 ms.
+     - kloop (row start_time)
+     - t90 0.92 to 1.99 ms at tt, ss_hot and ff_cold; 18.9 ms at ss_cold (see R10), listed.
+   * - R15
+     - A power-up bench through the detector and 1024 cycles would take 13 CPU hours a corner.
+     - major
+     - Count of 256 cycles and a sequence bench from a preset above the detector's threshold.
+     - sequence (not built)
+     - The control logic, detector and sequence bench are not built yet; listed as pending.
+   * - R16
+     - Closing the clock gate asynchronously when det falls cuts a runt.
+     - major
+     - det's fall closes the gate through the low-phase latch.
+     - sequence and logic (not built)
+     - Not built yet; listed as pending.
+   * - R17
+     - The power budget left out the TIA's half of the crystal current.
+     - minor
+     - Both halves of the crystal current budgeted.
+     - steady (row supply_power)
+     - 605 uW at tt with both halves of the crystal current (met).
+   * - R18
+     - Duty at the current floor and at hand-off.
+     - minor
+     - Crystal current floor of 100 uA; the detector part comes with the control logic.
+     - steady (rows duty, duty_mismatch), comp_tran
+     - Steady current 90.6 uA at ss_hot, under the 100 uA floor; duty 49.6 to 49.9% at the corners and 48.1 to 51.4% over 20 mismatch samples (met).

@@ -377,3 +377,13 @@ def test_square_levels_of_a_drive():
     low, high, excursion = xomeas.square_levels(0.2628 + y / 1.2 * 0.0158)
     assert (low, high) == pytest.approx((0.2628, 0.2786), abs=1e-9)
     assert excursion == pytest.approx(0.0, abs=1e-9)
+
+
+def test_settle_near_zero_needs_a_floor():
+    t = np.linspace(0, 8e-6, 8001)
+    y = 0.5 * np.exp(-t / 0.5e-6) + 0.004 * np.sin(2 * math.pi * 2e6 * t)
+    with pytest.raises(xomeas.MeasureError):
+        xomeas.settle_time(t, y)
+    settled = xomeas.settle_time(t, y, floor=0.012)
+    assert 1.5e-6 < settled < 2.5e-6
+    assert xomeas.settle_time(t, 1.0 + y) <= settled + 1e-7

@@ -11,13 +11,14 @@ for bench in "${benches[@]}"; do
   for corner in "${corners[@]}"; do
     echo "$bench $corner"
   done
-done | xargs -P 4 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" > '"$out"'/"$0.$1.log" 2>&1; echo $? > '"$out"'/"$0.$1.rc"'
+done | xargs -P 4 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" --out '"$out"'/"$0.$1" > '"$out"'/"$0.$1.log" 2>&1; echo $? > '"$out"'/"$0.$1.rc"'
 
 {
   echo "# Crossings"
   echo
   echo "Written by \`make crossings\` (tools/crossings.sh) on $(date -u +%Y-%m-%d). Each block's shortest bench ran once at each"
-  echo "crossing of crossings/crossings.toml, on the schematic, by the command shown. Missed rows and failed runs are kept."
+  echo "crossing of crossings/crossings.toml, by the command shown, with the TIA as its extracted layout and the other blocks as"
+  echo "schematics. Missed rows and failed runs are kept."
   echo
   echo "| corner | process | supply | temperature | resistors and capacitors |"
   echo "|---|---|---|---|---|"
@@ -30,10 +31,10 @@ done | xargs -P 4 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" > '"$ou
     echo "## $bench"
     for corner in "${corners[@]}"; do
       echo
-      echo "\`signoff sim $config $bench --corner $corner\` (exit $(cat "$out/$bench.$corner.rc"))"
+      echo "\`signoff sim $config $bench --corner $corner --out $out/$bench.$corner\` (exit $(cat "$out/$bench.$corner.rc"))"
       echo
       echo '```'
-      grep -E "^($bench $corner:|row )" "$out/$bench.$corner.log" | sed 's/, /\n  /g'
+      grep -E "^($bench $corner:|row |SIGNOFF ERROR)" "$out/$bench.$corner.log" | sed 's/, /\n  /g'
       echo '```'
     done
   done

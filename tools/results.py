@@ -59,8 +59,8 @@ def render(sections):
         "",
         "This file is written by `make results` (tools/results.py) from build/signoff/NAME/spec/values.csv of the last",
         "`signoff run` of each configuration. Min and max are taken over every corner and mismatch sample that the run",
-        "simulated, typ is the tt corner, and the view says whether the figure comes from the schematic or the",
-        "extracted layout.",
+        "simulated, typ is the tt corner, and the view is the one that signoff reports: a whole-core run reads",
+        "schematic while any of its blocks is a schematic, although the drawn blocks in it are extracted.",
     ]
     for name, table in sections:
         lines += ["", f"## {name}", "", "| row | unit | min | typ | max | runs | view |", "|---|---|---|---|---|---|---|"]

@@ -183,12 +183,15 @@ def phase_margin_deg(frequency, loop):
     return float(min(margins)), float(frequency[where[int(np.argmin(margins))]])
 
 
-def settle_time(t, y, share=0.02, tail=0.05):
-    """Time after which y stays within share of its final value (the mean of the last tail of the record)."""
+def settle_time(t, y, share=0.02, tail=0.05, floor=0.0):
+    """Time after which y stays within share of its final value (the mean of the last tail of the record).
+
+    floor is the least tolerance in volts, for a node that settles near 0 V.
+    """
     if len(t) < 16:
         raise MeasureError("the record is too short to judge settling")
     final = float(np.mean(y[t >= t[-1] - tail * (t[-1] - t[0])]))
-    outside = np.nonzero(np.abs(y - final) > share * abs(final))[0]
+    outside = np.nonzero(np.abs(y - final) > max(share * abs(final), floor))[0]
     if not len(outside):
         return float(t[0])
     if outside[-1] == len(t) - 1:
