@@ -82,6 +82,21 @@ Each entry is a failure met while building the core, with its cause and the fix.
 | Self-biased inverters with a shorted inverter load and a footer gave 2.9 ns of delay and 5.6 ns edges. | The load fights the main device and the footer starves the stage. | Plain inverters with bypassed footers. |
 | Two preamplifier stages gave 0.04 V/ns at the inverter input. | Too little gain. | A third rppd-loaded stage (gain 30 at fs). |
 | The degeneration lead gave only 8.5 degrees with 4 R by 5 C units. | gm Rs/2 near 0.5. | 6 R units in series by 5 C units in parallel, 12.3 degrees at tt. |
+| After en rose with no input, the inverter chain toggled rail to rail every 0.6 to 0.7 us and never settled. | The self-bias of the first inverter through a T network, with its footer's bypass capacitor, formed a relaxation loop. | Every inverter AC-coupled onto a replica of its own cell, with no DC loop around it. |
+| A single feedback resistor as self-bias oscillated at ss_cold (270 kohm) and relaxed at tt (840 kohm). | At a few uA the inverter's output pole is too low for a stable two-pole loop. | Dropped. |
+| Hold resistors from the outputs to the shared trip node toggled. | The shared node closed a loop. | Dropped. |
+| Both chains toggled together with a 420 to 540 ns period. | The footer drains kicked the bias diode node, which moved every tail and footer, a common-mode loop. | Filtered footer bias and no footer on the output inverter. |
+| The gate delay is 1.2 ns at tt (1.0 to 1.7 ns over the corners) against 0.6 ns. | About 0.7 ns sits in the three rppd-loaded stages and the rest in the first inverter's slow input. | Open; the lead takes it out at tt, but not its change over the corners. |
+| At ss_cold the small-signal gain at rest is about 12,000, so c0_loop reads +18.9 dB and kloop a k of 2,932; the crossing at ss, -40 C and 1.08 V with typical passives shows the same. At tt, ff_cold and ss_hot the gain is 100 to 250. | The AC-coupled inverters rest at a high-gain point of their replicas at ss_cold. | Open (c0_loop, start_time, powerup and powerup_spurious are listed). |
+| A single lead of 6 R and 5 C units left phi at -22.2 degrees at tt; more units in the same stage gained only 2.6 to 7.7 degrees. | The lead of one degenerated stage saturates near gm Rs/2. | The lead split over the first two stages, 8 R and 8 C units each: -0.44 degrees at tt. A ninth C unit in the second stage moved phi the wrong way (-1.08 degrees). |
+
+## Measurement
+
+| failure | cause | fix |
+|---|---|---|
+| The powerup bench could not judge settling: a node was "still moving" at every corner. | qd and qdb of the revised comparator rest near 0 V, where 2% of the final value is far below any ripple. | settle_time takes a floor of 1% of the supply. |
+| The drain-source margins of tia_swing could not be read on the extracted TIA. | Its devices are flat fingers without their schematic names. | The bench prints drain-source voltages from nodes; the margin row is listed. |
+| The first crossings run reported half of its runs as errors. | Parallel runs of one bench shared signoff's output folder. | Each run gets its own --out folder. |
 
 ## Pulling
 
