@@ -71,7 +71,7 @@ All figures below are from `signoff run signoff/figxtal.toml` (the sign-off run 
 | C0 loop at its 0 degree crossings | -12.5 dB (+18.9 dB at ss_cold) | at most -6 dB | c0_loop |
 | small-signal loop gain k at fs, t90 from 1 nA | 20.8, 1.39 ms (15.9 to 24.3 over 20 mismatch samples) | k at least 5, t90 at most 2.7 ms | kloop |
 | open-loop against closed-loop phi | 0.13 deg (0.13 to 1.16 over the corners) | at most 1 deg | phi_check |
-| power-up settling, largest line above 40 MHz | 6.4 us and 90% at tt; no settling figure at the ss corners | at most 10 us, at most 10% | powerup |
+| power-up settling, largest line above 40 MHz | 6.4 us and 90% at tt; no settling figure at the ss corners (this row from `signoff sim signoff/figxtal.toml powerup` and its measurement with the settling floor) | at most 10 us, at most 10% | powerup |
 | crystal Q at the benches' integration settings | 0.02% off | within 2% | ringdown |
 | phase-noise estimate at 1 kHz | -59.9 dBc/Hz | stretch: at most -120 | phase_noise |
 
