@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import xomeas
 
-RN = 6.14
+RN = xomeas.RN_BASE
 
 
 def measure():

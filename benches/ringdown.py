@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import xomeas
 
 # both pins grounded, so their 0.3 ohm each adds to rn
-Q_BASE = 2 * math.pi * xomeas.F_SERIES * xomeas.LN_BASE / (6.14 + 0.6)
+Q_BASE = 2 * math.pi * xomeas.F_SERIES * xomeas.LN_BASE / (xomeas.RN_BASE + 0.6)
 
 
 def measure():

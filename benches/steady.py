@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import xomeas
 
 F = xomeas.F_SERIES
-RN = 6.14
+RN = xomeas.RN_BASE
 RUNS = ("low", "middle", "high")
 
 

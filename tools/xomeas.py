@@ -6,6 +6,7 @@ import numpy as np
 
 BOLTZMANN = 1.380649e-23
 LN_BASE = 16.99e-3
+RN_BASE = 6.14
 F_SERIES = 1 / (2 * math.pi * math.sqrt(16.99e-3 * 5.78e-15))
 
 
