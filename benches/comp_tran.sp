@@ -139,7 +139,7 @@ reset
 tran 5n 8u 0 10n
 let last = length(time)-1
 let pre = v(xc.d3p)-v(xc.d3n)
-let gin = v(xc.xsqd.g1)-v(xc.trip1)
+let gin = v(xc.xsqd.g)-v(xc.trip)
 let miss = abs(pre-pre[last])+abs(gin-gin[last])+abs(v(qd)-v(qd)[last])+abs(v(qdb)-v(qdb)[last])
 let late = (miss gt 0.01)*time
 let settle = 1e9*(vecmax(late)-100e-9)

@@ -81,7 +81,7 @@ xneut_snub_c neut_snub vss cap_cmim w=30u l=30u
 
 * neutralization
 * xneut swings twice xdrv, so cn is about half of c0.
-xcn xsns xneut cap_cmim w=21.5u l=21.5u
+xcn xsns xneut cap_cmim w=20.5u l=20.5u
 
 * wire loads
 xcw_d xdrv vss cparasitic c=10f
