@@ -55,12 +55,13 @@ echo "rest_qdb_v = $&rest_qdb"
 echo "rest_q_v = $&rest_q"
 
 * small-signal gain and the lead
-* the lead is the phase of the first pair's gate-source voltage against its input
+* the lead is the phase of each degenerated pair's gate-source voltage against its input, summed over both stages
 ac lin 1 16.0606meg 16.0606meg
 let hd = (v(qd)-v(qdb))/v(vtia)
 let gain_vv = mag(hd)
-let hlead = ((v(xc.inp)-v(xc.s1p))-(v(xc.inn)-v(xc.s1n)))/(v(xc.inp)-v(xc.inn))
-let lead_deg = 180/pi*cph(hlead)
+let hlead1 = ((v(xc.inp)-v(xc.s1p))-(v(xc.inn)-v(xc.s1n)))/(v(xc.inp)-v(xc.inn))
+let hlead2 = ((v(xc.d1n)-v(xc.s2p))-(v(xc.d1p)-v(xc.s2n)))/(v(xc.d1n)-v(xc.d1p))
+let lead_deg = 180/pi*(cph(hlead1)+cph(hlead2))
 let hpre = (v(xc.d3p)-v(xc.d3n))/v(vtia)
 let pre_deg = 180/pi*cph(hpre)
 let pre_vv = mag(hpre)
