@@ -8,7 +8,6 @@ import xomeas
 
 F = xomeas.F_SERIES
 RN = xomeas.RN_BASE
-RUNS = ("low", "middle", "high")
 
 
 def one_run(path, vdd):
@@ -41,8 +40,13 @@ def one_run(path, vdd):
 def measure():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    points = [one_run(folder / f"steady_{run}.txt", vdd) for run in RUNS]
-    for (amplitude, slope, _), run in zip(points, RUNS):
+
+    # the deck runs the middle kick and then only the neighbour its slope points to
+    ran = ["middle"] + [run for run in ("low", "high") if (folder / f"steady_{run}.txt").is_file()]
+    if len(ran) < 2:
+        raise xomeas.MeasureError(f"{folder}: steady_low.txt and steady_high.txt: no such file")
+    points = [one_run(folder / f"steady_{run}.txt", vdd) for run in ran]
+    for (amplitude, slope, _), run in zip(points, ran):
         xomeas.emit(f"slope_{run}_ua_per_us", slope)
     amplitude, figures = xomeas.equilibrium(xomeas.bracket(points))
     xomeas.emit("current_ua", amplitude * 1e6)

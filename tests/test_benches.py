@@ -88,3 +88,56 @@ def test_loop_margin_refuses_a_garbled_second_loop(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches/loop_margin.py"), "loop.txt", "neut"],
                           capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 1 and "give another loop as NAME=FILE" in done.stderr
+
+
+def steady_run(folder, name, current, slope, duty):
+    f = 16.0605e6
+    t = np.arange(0, 1.8e-6, 0.1e-9)
+    motional = (current + slope * (t - 1.4e-6)) * np.cos(2 * np.pi * f * t)
+    clock = np.where((t * f) % 1.0 < duty / 100, 1.2, 0.0)
+    supply = np.full_like(t, -500e-6)
+    branch = 0.01 * np.sin(2 * np.pi * f * t)
+    tia = 0.5 + 0.1 * np.cos(2 * np.pi * f * t)
+    gate = np.full_like(t, 0.8)
+    drive = 0.6 + np.where((t * f) % 1.0 < 0.5, 0.006, -0.006)
+    sense = 0.4 + 0.007 * np.cos(2 * np.pi * f * t)
+    columns = [motional, clock, supply, branch, tia, gate, drive, sense]
+    rows = np.column_stack([value for column in columns for value in (t, column)])
+    np.savetxt(folder / f"steady_{name}.txt", rows, fmt="%.10e")
+
+
+def run_steady(folder):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/steady.py")], capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.2"})
+    return done, dict(line.split(" = ") for line in done.stdout.splitlines())
+
+
+@pytest.mark.parametrize("neighbour, current, slope, duty", [("low", 60e-6, 0.3, 48.0), ("high", 220e-6, -0.1, 52.0)])
+def test_steady_interpolates_with_either_neighbour(tmp_path, neighbour, current, slope, duty):
+    # middle at 130 uA falls at 0.1 A/s when the low run rises, and rises when the high run falls
+    middle_slope = -0.1 if neighbour == "low" else 0.3
+    steady_run(tmp_path, "middle", 130e-6, middle_slope, 50.0)
+    steady_run(tmp_path, neighbour, current, slope, duty)
+    done, figures = run_steady(tmp_path)
+    assert done.returncode == 0, done.stderr
+    expected = 130e-6 + (current - 130e-6) * middle_slope / (middle_slope - slope)
+    assert float(figures["current_ua"]) == pytest.approx(1e6 * expected, rel=0.01)
+    share = middle_slope / (middle_slope - slope)
+    assert float(figures["duty_pct"]) == pytest.approx(50.0 + share * (duty - 50.0), abs=0.1)
+    assert float(figures["power_uw"]) == pytest.approx(600, rel=1e-3)
+    assert f"slope_{neighbour}_ua_per_us" in figures and len([name for name in figures if name.startswith("slope_")]) == 2
+
+
+def test_steady_with_the_wrong_neighbour_fails(tmp_path):
+    steady_run(tmp_path, "middle", 130e-6, 0.3, 50.0)
+    steady_run(tmp_path, "low", 60e-6, 0.5, 48.0)
+    done, figures = run_steady(tmp_path)
+    assert done.returncode == 1 and "no two runs bracket" in done.stderr
+    assert "current_ua" not in figures
+
+
+def test_steady_with_the_middle_run_alone_fails(tmp_path):
+    steady_run(tmp_path, "middle", 130e-6, -0.1, 50.0)
+    done, figures = run_steady(tmp_path)
+    assert done.returncode == 1 and "no such file" in done.stderr
+    assert not figures
