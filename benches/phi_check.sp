@@ -19,7 +19,7 @@ xhc vddc ibiasc clkc core_harness
 xdut vddc 0 ibiasc en xdrvc xsnsc clkc figxtal
 xqc xdrvc xsnsc xtal ipreset={ipreset}
 
-.tran 0.1n 2.5u 0 0.1n
+.tran 0.1n 2.1u 0 0.1n
 .control
 set num_threads=1
 save v(src) v(xo.vcmp) v(xo.qd) v(xo.qdb) v(xdrv) v(vtia) i(v.xq.vm) i(v.xqc.vm) v(xqc.n1) v(xqc.n4)

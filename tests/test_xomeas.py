@@ -353,6 +353,19 @@ def test_flatness_reads_the_hump_not_the_level():
     assert xomeas.flatness_pct(dip) == pytest.approx(100 * 0.004 / 0.0158, rel=0.03)
 
 
+def test_open_loop_run_reads_its_last_six_periods():
+    t, early = open_loop_columns(0.1, 0.2, (0.0, -9.0, -2.0, 1.5, -4.0))
+    _, late = open_loop_columns(0.1, 0.13, (-0.5, -3.0, -2.0, 1.5, -4.0))
+    before = t < t[-1] - 6.2 / F
+    columns = [np.where(before, a, b) for a, b in zip(early, late)]
+    figures = xomeas.open_loop_run(t, columns)
+    assert figures["comparator_deg"] == pytest.approx(-3.0, abs=0.02)
+    assert figures["phi_deg"] == pytest.approx(-8.0, abs=0.02)
+    assert figures["returned"] == pytest.approx(0.13, rel=1e-3)
+    with pytest.raises(xomeas.MeasureError):
+        xomeas.open_loop_run(t[t > t[-1] - 5 / F], [column[t > t[-1] - 5 / F] for column in columns])
+
+
 def test_flatness_needs_a_swing():
     with pytest.raises(xomeas.MeasureError):
         xomeas.flatness_pct(np.full(400, 0.27))

@@ -319,10 +319,15 @@ def fold_deg(angle):
 
 
 OPEN_LOOP_LINES = ("source", "comparator", "driver", "crystal", "tia")
+OPEN_LOOP_PERIODS = 6
 
 
-def open_loop_run(t, columns, freq=F_SERIES, periods=16):
-    """Figures of one open-loop run broken at vtia.
+def open_loop_run(t, columns, freq=F_SERIES, periods=OPEN_LOOP_PERIODS):
+    """Figures of one open-loop run broken at vtia, from its last periods.
+
+    The tuned branch of the open-loop benches settles with a time constant near
+    0.3 us, so a short window at the end of the run lies closer to the steady
+    state than a long one ending at the same time.
 
     columns: source, comparator input, qd - qdb, xdrv, vtia, motional current.
     The lines are the folded phases along source, comparator input, qd - qdb,
