@@ -11,7 +11,7 @@ ven enp 0 {vdd}
 ren enp en 1k
 xc vdd 0 ibias en xdrv xsns clk xsns vtia vcmp qd qdb qd qdb figxtal_core
 xp vtia vcmp loop_probe
-xq xdrv xsns xtal lm=10u cm=9.8201p acm={acm} ipreset=100u tkick=0.5u
+xq xdrv xsns xtal lm=10u cm=9.8201p acm={acm} ipreset=100u tkick=0.1u
 
 .control
 set num_threads=1
@@ -30,8 +30,9 @@ wrdata kloop_ac.txt ac1.v(vcmp) ac1.i(v.xp.vtian) ac2.v(vcmp) ac2.i(v.xp.vtian) 
 
 * limiting current of the closed loop
 alterparam acm=0
+save i(v.xq.vm)
 reset
-tran 0.1n 1.2u 0 0.1n
+tran 0.1n 0.8u 0 0.1n
 wrdata kloop_limit.txt i(v.xq.vm)
 .endc
 .end
