@@ -16,10 +16,12 @@ xload load clk vload 0 sg13g2_inv_1
 xdut vdd 0 ibias en xdrv xsns clk figxtal
 xq xdrv xsns xtal ipreset=0.5u tkick=10u
 
-.tran 0.1n 18u 0 0.1n
+* settling and spectral lines are judged here, not the crystal envelope, so the
+* step may reach 0.5 ns; at 1 ns the spurious ratio moved by 8%
+.tran 0.1n 18u 0 0.5n
 .control
 set num_threads=1
-save i(v.xq.vm) v(xdut.vtia) v(xdut.qd) v(xdut.qdb) v(xdut.xcore.xbias.pg) v(xdut.xcore.xbias.nd) v(xdut.xcore.xdrv.xcore.level)
+save i(v.xq.vm) v(xdut.vtia) v(xdut.qd) v(xdut.qdb) v(xdut.xcore.xbias.pg) v(xdut.xcore.xdrv.xcore.level)
 run
 wrdata powerup.txt i(v.xq.vm) v(xdut.vtia) v(xdut.qd) v(xdut.qdb) v(xdut.xcore.xbias.pg) v(xdut.xcore.xdrv.xcore.level)
 .endc
