@@ -15,7 +15,7 @@ xq xdrv xsns xtal acm=1
 
 .control
 set num_threads=1
-tran 0.1n 3u
+tran 0.1n 2u
 wrdata phase_noise_drive.txt v(xdrv)
 ac lin 1 16.0606meg 16.0606meg
 let yre = -real(i(v.xq.vm))
