@@ -81,25 +81,28 @@ The phase-noise estimate is far from its stretch row, because the noise of the d
 
 Every bench is a plain ngspice deck in benches/, most with a short Python measurement beside it, built on one top level (ip/figxtal.sp), one crystal subcircuit with parameters (benches/xtal.sp, which also holds the kick that presets the motional current) and one loop probe for Tian's method (benches/probe.sp). The loop benches open the loop at a point that the top level keeps apart: fb for the TIA loop, vtia for the oscillator loop (kloop, c0_loop, pulling, phi_check, phase_noise), and the port pairs of the driver's output loops in drv_loop. Benches judged on the crystal envelope use trapezoidal integration with a 0.1 ns step; the ringdown bench shows that the crystal alone keeps its Q at these settings.
 
-| bench | what it does | wall time at tt |
-|---|---|---|
-| osc | whole core and crystal from a 36 uA preset, 10 us | 4.8 min |
-| steady | whole core kicked at 60, 130 and 220 uA, 2.2 us each; figures interpolated to the zero of the envelope slope | 6.3 min |
-| pulling | loop opened at vtia, sine at fs at 90 and 180 mV, with and without a 34 nH series reactance; figures at the unity point | 11.7 min |
-| pulling_spread | the pulling bench at nine supply and temperature points at tt, as many at once as there are free cores | 11 min for the nine points |
-| phi_check | the pulling bench's four runs beside a closed loop kicked at 70, 120, 170 and 230 uA | 10.4 min |
-| powerup | supply and enable ramp, then a 0.5 uA seed, 18 us | 8.5 min |
-| drv_loop | driver with the crystal and the real TIA: Tian's method on both output loops, gain, and two transients for the large-signal Zout | 4.6 min |
-| kloop | loop gain at fs from rest through the probe at vtia, small-signal Rtot, a 1.2 us limiting run and t90 | 35 s |
-| phase_noise | a 3 us run for the drive level, then .noise at fs and Leeson's formula, an estimate | 3.2 min |
-| tia_swing | TIA with its crystal at 160 uA, output peaks and drain-source voltages | 80 s |
-| ringdown | crystal alone, 100 us | 9 s |
-| c0_loop | loop through the probe at vtia, motional branches open, 1 MHz to 10 GHz | 2 s |
-| tia_loop | TIA loop through the fb port with the whole core around it, Rin and Z_T | 10 s |
-| tia_loop_cell (signoff/xo_tia.toml) | the same circuit with the blocks placed one by one, for the TIA's own configuration | about 10 s |
-| comp_tran (signoff/xo_comp.toml) | comparator with the real driver and buffer, sine through 100 ohm at 130 and 32 mV, a start from en low | 2.9 min |
+Two benches are judged on other figures and limit their step higher: pulling (with pulling_spread, which runs its deck) at 0.2 ns and powerup at 0.5 ns. Against 0.1 ns, the tuned branch of the pulling bench then resonates about 30 ppm low, which moves its crystal line by -0.04 deg at tt, and the powerup figures move by under 0.5%. The open-loop benches read their phases over the last six periods of each run, because the tuned branch settles with a time constant near 0.3 us and a short window at the end lies closer to the steady state.
 
-The times are the wall time of each bench's run at tt inside one whole `signoff run signoff/figxtal.toml` on this 8-core machine, where twelve or more runs share the cores, so they overstate the CPU time of a run alone by up to about two times (pulling took 3.2 minutes alone at tt on the first cut). The whole sign-off of the core took about 51 minutes of wall time here; its CPU time was not measured directly, and the sum of its runs' wall times, about 380 minutes as an upper bound, is above the 200 CPU minutes that keep CI within 120 minutes on 2 cores. The largest shares are the 20 mismatch samples of steady (113 run-minutes) and the pulling benches.
+| bench | what it does | CPU at tt | runs | CPU in the sign-off |
+|---|---|---|---|---|
+| osc | whole core and crystal from a 36 uA preset, 10 us | 4.6 min | 5 | 23 min |
+| steady | whole core kicked at 130 uA, then at 60 or 220 uA on the side that its envelope slope points to (both when the slope is under 2 nA/us), 1.8 us each; figures interpolated to the zero of the envelope slope | 93 s | 24 | 37 min |
+| pulling | loop opened at vtia, sine at fs at 90 and 180 mV, with and without a 34 nH series reactance, 2.1 us each; figures at the unity point | 164 s | 4 | 11 min |
+| pulling_spread | the pulling bench at nine supply and temperature points at tt, as many at once as there are free cores | 25 min | 1 | 25 min |
+| phi_check | the pulling bench's four runs at a 0.1 ns step beside a closed loop kicked at 70, 120, 170 and 230 uA | 9.9 min | 4 | 39 min |
+| powerup | supply and enable ramp, then a 0.5 uA seed, 18 us | 91 s | 4 | 6 min |
+| drv_loop | driver with the crystal and the real TIA: Tian's method on both output loops, gain, and two transients for the large-signal Zout | 5.2 min | 4 | 21 min |
+| kloop | loop gain at fs from rest through the probe at vtia, small-signal Rtot, a 0.8 us limiting run and t90 | 24 s | 24 | 10 min |
+| phase_noise | a 2 us run for the drive level, then .noise at fs and Leeson's formula, an estimate | 72 s | 4 | 5 min |
+| tia_swing | TIA with its crystal at 160 uA, output peaks and drain-source voltages | 69 s | 4 | 4.6 min |
+| ringdown | crystal alone, 100 us | 8 s | 4 | 0.5 min |
+| c0_loop | loop through the probe at vtia, motional branches open, 1 MHz to 10 GHz | 4 s | 4 | 0.3 min |
+| tia_loop | TIA loop through the fb port with the whole core around it, Rin and Z_T | 5 s | 4 | 0.3 min |
+| tia_loop_cell (signoff/xo_tia.toml) | the same circuit with the blocks placed one by one, for the TIA's own configuration | 4 s | 8 | 0.6 min |
+| comp_tran (signoff/xo_comp.toml) | comparator with the real driver and buffer, sine through 100 ohm at 130 and 32 mV, a start from en low | 95 s | 4 | 6 min |
+| total | | | | 190 min |
+
+CPU at tt is the user and system time of one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1 --out build/RUN` under /usr/bin/time, measurement included, with ngspice on one thread and the other cores of this 8-core machine busy with other runs. A bench runs once at each corner that its rows name and once for each mismatch sample, and a fault reruns its row at that row's corners: osc runs at the four corners and once more at tt for the swapped-drive fault, steady and kloop at the four corners and for 20 samples at tt, pulling_spread once at tt (nine ngspice runs), and tia_loop_cell at the four corners and again at each under the layout fault. A run at another corner is counted at the CPU time of its run at tt. The total of about 190 CPU minutes stays under the 200 that keep CI within 120 minutes on 2 cores. steady runs its third kick only for a sample whose middle slope is under 2 nA/us, and comp_tran also stands in signoff/figxtal.toml without a row; either adds to the total if it runs (95 s a run for comp_tran, 196 minutes with all four corners).
 
 ## Use
 

@@ -97,6 +97,8 @@ Each entry is a failure met while building the core, with its cause and the fix.
 | The powerup bench could not judge settling: a node was "still moving" at every corner. | qd and qdb of the revised comparator rest near 0 V, where 2% of the final value is far below any ripple. | settle_time takes a floor of 1% of the supply. |
 | The drain-source margins of tia_swing could not be read on the extracted TIA. | Its devices are flat fingers without their schematic names. | The bench prints drain-source voltages from nodes; the margin row is listed. |
 | The first crossings run reported half of its runs as errors. | Parallel runs of one bench shared signoff's output folder. | Each run gets its own --out folder. |
+| The open-loop phase was still settling at the end of the 2.5 us pulling and phi_check runs. Read over the last 16 periods, phi lay 0.05 deg (tt) and 0.45 deg (ff_cold) from its settled value. | The tuned 10 uH branch settles with a time constant near 0.3 us (0.37 us at ff_cold, where Rtot is 54 ohm), and a 16-period window reaches back to 1.5 us. | Phases are read over the last six periods of 2.1 us runs. At a 0.1 ns step, phi then lies 0.03 deg from its settled value at tt and as close as before at ff_cold. |
+| The whole sign-off of the core needed about 307 CPU minutes against the 200 that keep CI within 120 minutes on 2 cores. | Every transient ran at a 0.1 ns step limit, which set the step almost everywhere. steady ran a third kick whose run its interpolation did not use, and the open-loop, kloop and phase-noise runs went on after their figures had settled. | steady runs its middle kick and then only the neighbour that the middle slope points to, 1.8 us each. pulling and powerup, which are not judged on the crystal envelope, limit their step at 0.2 and 0.5 ns. The open-loop runs last 2.1 us, the kloop limiting run 0.8 us after a kick at 0.1 us, and the phase-noise run 2 us. The total is about 190 CPU minutes. |
 
 ## Pulling
 
