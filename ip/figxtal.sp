@@ -20,3 +20,21 @@ xcwt vtia vss cparasitic c=10f
 xcwq qd vss cparasitic c=5f
 xcwb qdb vss cparasitic c=5f
 .ends figxtal_core
+
+* figxtal_core with the driver's output loops brought out as port pairs, for the
+* driver loop bench; every other line matches figxtal_core
+.subckt figxtal_core_drv_loops vdd vss ibias en xdrv xsns clk fb vtia vcmp qd qdb qdi qdbi fold sink_gate neut_fold neut_gate
+* ports: as figxtal_core, and fold sink_gate neut_fold neut_gate driver loop points
+xbias vdd vss ibias en ib_tia ib_drv ib_comp xo_bias
+xtia vdd vss en ib_tia xsns fb vtia xo_tia
+xcomp vdd vss en ib_comp vcmp q qd qdb xo_comp
+xdrv vdd vss en ib_drv qdi qdbi xdrv xsns fold sink_gate neut_fold neut_gate xo_drv_core
+xbuf vdd vss q clk xo_buf
+
+* pad and route loads
+xcpd xdrv vss cparasitic c=150f
+xcps xsns vss cparasitic c=150f
+xcwt vtia vss cparasitic c=10f
+xcwq qd vss cparasitic c=5f
+xcwb qdb vss cparasitic c=5f
+.ends figxtal_core_drv_loops

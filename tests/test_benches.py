@@ -88,3 +88,42 @@ def test_loop_margin_refuses_a_garbled_second_loop(tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "benches/loop_margin.py"), "loop.txt", "neut"],
                           capture_output=True, text=True, env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
     assert done.returncode == 1 and "give another loop as NAME=FILE" in done.stderr
+
+
+
+def subckt_lines(text, name):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+    end = next(index for index in range(start, len(lines)) if lines[index].startswith(".ends"))
+    return [line.split() for line in lines[start + 1:end] if line.strip() and not line.startswith("*")]
+
+
+def instances(text, name):
+    return {words[0]: words[1:] for words in subckt_lines(text, name)}
+
+
+def wiring_faults(text):
+    core = instances(text, "figxtal_core")
+    opened = instances(text, "figxtal_core_drv_loops")
+    faults = [name for name in core.keys() | opened.keys() if name != "xdrv" and core.get(name) != opened.get(name)]
+    if opened.get("xdrv") != core["xdrv"][:-1] + ["fold", "sink_gate", "neut_fold", "neut_gate", "xo_drv_core"]:
+        faults.append("xdrv")
+    return sorted(faults)
+
+
+def test_driver_loop_core_keeps_the_core_wiring():
+    text = (ROOT / "ip/figxtal.sp").read_text()
+    assert wiring_faults(text) == []
+    assert instances(text, "figxtal_core")["xdrv"][-1] == "xo_drv"
+    joined = instances((ROOT / "ip/xo_drv.sp").read_text(), "xo_drv")["xcore"]
+    assert joined[-5:] == ["fold", "fold", "neut_fold", "neut_fold", "xo_drv_core"]
+
+
+def test_driver_loop_core_check_sees_a_rewired_block():
+    text = (ROOT / "ip/figxtal.sp").read_text()
+    opened = text.index(".subckt figxtal_core_drv_loops")
+    head, tail = text[:opened], text[opened:]
+    assert wiring_faults(head + tail.replace("vcmp q qd qdb xo_comp", "vtia q qd qdb xo_comp")) == ["xcomp"]
+    assert wiring_faults(head + tail.replace("fold sink_gate neut_fold neut_gate xo_drv_core",
+                                             "neut_fold neut_gate fold sink_gate xo_drv_core")) == ["xdrv"]
+    assert wiring_faults(head + tail.replace("xcwb qdb vss cparasitic c=5f\n", "")) == ["xcwb"]
