@@ -1,106 +1,102 @@
-drv_loop: driver loop gain, loaded output impedance, swing and delay at fs
-.include ip/xo_drv.sp
-.include ip/xo_bias.sp
-.include ip/xo_tia.sp
+drv_loop: driver loop gains, loaded output impedance, swing and delay at fs, core opened at vtia
 .include benches/xtal.sp
 .include benches/harness.sp
 .include benches/probe.sp
+.include ip/figxtal.sp
 
-.param tian_v=0 tian_i=0 qac=0 enable={vdd}
-.param cmot=9.8201p c3mot=0.5f
-.param period={1/16.06e6} edge=0.15n rest=20n
+* signoff supplies only the cells that a deck instantiates by name, and the
+* driver core is no cell of its own, so its file is read here
+.include ip/xo_drv.sp
 
-vsup vdd 0 {vdd}
+.param drv_v=0 drv_i=0 neut_v=0 neut_i=0 acs=0 enable={vdd}
+.param amp=0.1 cmot=9.8201p c3mot=0.5f
+
+* loop_probe takes tian_v and tian_i from the enclosing scope, so each probe
+* below drives only in the runs that set its own pair
+.subckt output_probe out back params: tian_v=0 tian_i=0
+xp out back loop_probe
+.ends output_probe
+
+xh vdd ibias clk core_harness
 ven enp 0 {enable}
 ren enp en 1k
 
-* comparator edges through its last stage
-vqd qds 0 dc 0 ac {qac/2} pwl(0 {vdd/2} {rest} {vdd/2} {rest+edge} {vdd} {rest+period/2} {vdd}
-+ {rest+period/2+edge} 0 {rest+period} 0 {rest+period+edge} {vdd}) r={rest+edge}
-vqdb qdbs 0 dc 0 ac {-qac/2} pwl(0 {vdd/2} {rest} {vdd/2} {rest+edge} 0 {rest+period/2} 0
-+ {rest+period/2+edge} {vdd} {rest+period} {vdd} {rest+period+edge} 0) r={rest+edge}
+* comparator driven through the tia's output resistance, replica comparator on vtia
+xc vdd 0 ibias en xdrv xsns clk xsns vtia vcmp qd qdb qd qdb fold sink_gate neut_fold neut_gate
++ figxtal_core_drv_loops
+vsrc src 0 dc 0.4 ac {acs} sin(0.4 {amp} 16.0606meg)
+rsrc src vcmp 100
+xrref vdd ibrep ref_mirror
+xrep vdd 0 en ibrep vtia qrep qdrep qdbrep xo_comp
 
-* driver with the xdrv loop opened
-vdrv vdrv 0 {vdd}
-xref vdd ibias ref_mirror
-xbias vdd 0 ibias en ib_tia ib_drv ib_spare xo_bias
-rqd qds qd 500
-rqdb qdbs qdb 500
-xd vdrv 0 en ib_drv qd qdb xdrv xsns_n fold sink_gate neut_fold neut_fold xo_drv_core
-xp fold sink_gate loop_probe
+* one probe on each output loop
+xpd fold sink_gate output_probe tian_v={drv_v} tian_i={drv_i}
+xpn neut_fold neut_gate output_probe tian_v={neut_v} tian_i={neut_i}
 
-* pad, crystal and tia, with the crystal and cn currents sensed apart
-xcpad xdrv 0 cparasitic c=150f
-xq xdrv xsns_x xtal lm=10u cm={cmot} c3={c3mot}
-vcrystal xsns_x xsns 0
-vneut xsns_n xsns 0
-xtia vdd 0 en ib_tia xsns xsns vtia xo_tia
-
-* second driver with the xneut loop opened
-vdrv2 vdrv2 0 {vdd}
-xref2 vdd ibias2 ref_mirror
-xbias2 vdd 0 ibias2 en ib_tia2 ib_drv2 ib_spare2 xo_bias
-rqd2 qds qd2 500
-rqdb2 qdbs qdb2 500
-xd2 vdrv2 0 en ib_drv2 qd2 qdb2 xdrv2 xsns2 fold2 fold2 neut_fold2 neut_gate2 xo_drv_core
-xp2 neut_fold2 neut_gate2 loop_probe
-xcpad2 xdrv2 0 cparasitic c=150f
-xq2 xdrv2 xsns2 xtal lm=10u cm={cmot} c3={c3mot}
-xtia2 vdd 0 en ib_tia2 xsns2 xsns2 vtia2 xo_tia
+* crystal tuned to fs, sensed where it enters the xsns pad
+xq xdrv xsns_pin xtal lm=10u cm={cmot} c3={c3mot}
+vcrystal xsns_pin xsns 0
 
 .control
 set num_threads=1
-let w = 2*pi*16.06e6
-let period = 1/16.06e6
-let t_end = 20e-9 + 19/16.06e6
-let t_win = t_end - 8/16.06e6
-
-* flat tops over the last period, from 3 ns after each input edge
-let t_low = t_end - period + 3e-9
-let t_mid = t_end - period/2
-let t_high = t_mid + 3e-9
+let w = 2*pi*16.0606e6
+let period = 1/16.0606e6
+let t_end = 19*period
+let t_win = t_end - 8*period
+let t_edges = t_end - 2.1*period
 
 * rest
 op
-let idd_ua = -1e6*i(vdrv)
 let rest_xdrv_mv = 1e3*v(xdrv)
 echo "rest_xdrv_mv = $&rest_xdrv_mv"
-echo "idd_ua = $&idd_ua"
 
-* loop gain, tian's two runs on each loop
-alterparam tian_v=1
+* xdrv loop, tian's two runs
+alterparam drv_v=1
 reset
 ac dec 40 1e5 1e10
-alterparam tian_v=0
-alterparam tian_i=1
+alterparam drv_v=0
+alterparam drv_i=1
 reset
 ac dec 40 1e5 1e10
-wrdata drv_loop.txt ac1.v(sink_gate) ac1.i(v.xp.vtian) ac2.v(sink_gate) ac2.i(v.xp.vtian)
+wrdata drv_loop.txt ac1.v(sink_gate) ac1.i(v.xpd.xp.vtian) ac2.v(sink_gate) ac2.i(v.xpd.xp.vtian)
 
-wrdata drv_neut.txt ac1.v(neut_gate2) ac1.i(v.xp2.vtian) ac2.v(neut_gate2) ac2.i(v.xp2.vtian)
-
-* small-signal gain from the inputs at rest
-alterparam tian_i=0
-alterparam qac=1
+* xneut loop
+alterparam drv_i=0
+alterparam neut_v=1
 reset
-ac lin 1 16.06e6 16.06e6
+ac dec 40 1e5 1e10
+alterparam neut_v=0
+alterparam neut_i=1
+reset
+ac dec 40 1e5 1e10
+wrdata drv_neut.txt ac3.v(neut_gate) ac3.i(v.xpn.xp.vtian) ac4.v(neut_gate) ac4.i(v.xpn.xp.vtian)
+
+* small-signal gain from the driver inputs at rest
+alterparam neut_i=0
+alterparam acs=1
+reset
+ac lin 1 16.0606meg 16.0606meg
 let gain = v(xdrv)/(v(qd) - v(qdb))
 let gain_vv = mag(gain)
 echo "gain_vv = $&gain_vv"
-alterparam qac=0
+alterparam acs=0
 
 * motional branches open
 alterparam cmot=1e-24
 alterparam c3mot=1e-24
 reset
-tran 25p $&t_end 0 25p
+save v(xdrv) v(qd) v(qdb) i(vcrystal) v(xsns) v(xc.xdrv.xcn.1) v(xc.xdrv.xneut)
+tran 50p $&t_end 0 50p
 let qdiff = v(qd) - v(qdb)
+* cn current read across the 55 mohm that the kit's mim model puts in series
+* with its plate, since the core keeps cn inside the driver
+let icn = (v(xc.xdrv.xcn.1) - v(xsns))/0.055
 let vc = v(xdrv)*cos(w*time)
 let vs = v(xdrv)*sin(w*time)
 let qc = qdiff*cos(w*time)
 let qs = qdiff*sin(w*time)
-let nc = i(vneut)*cos(w*time)
-let ns = i(vneut)*sin(w*time)
+let nc = icn*cos(w*time)
+let ns = icn*sin(w*time)
 let cc = i(vcrystal)*cos(w*time)
 let cs = i(vcrystal)*sin(w*time)
 meas tran vbc integ vc from=$&t_win to=$&t_end
@@ -124,7 +120,9 @@ set cbs = $&cbs
 alterparam cmot=9.8201p
 alterparam c3mot=0.5f
 reset
-tran 25p $&t_end 0 25p
+save v(xdrv) v(qd) v(qdb) i(v.xq.vm) v(xc.xdrv.xneut)
+tran 50p $&t_end 0 50p
+let qdiff = v(qd) - v(qdb)
 let vc = v(xdrv)*cos(w*time)
 let vs = v(xdrv)*sin(w*time)
 let ic = i(v.xq.vm)*cos(w*time)
@@ -136,12 +134,21 @@ meas tran ias integ is from=$&t_win to=$&t_end
 meas tran high max v(xdrv) from=$&t_win to=$&t_end
 meas tran low min v(xdrv) from=$&t_win to=$&t_end
 meas tran ipeak max i(v.xq.vm) from=$&t_win to=$&t_end
-meas tran irun avg i(vdrv) from=$&t_win to=$&t_end
-meas tran top_max max v(xdrv) from=$&t_high to=$&t_end
-meas tran top_min min v(xdrv) from=$&t_high to=$&t_end
-meas tran bottom_max max v(xdrv) from=$&t_low to=$&t_mid
-meas tran bottom_min min v(xdrv) from=$&t_low to=$&t_mid
-wrdata drv_tran.txt v(xdrv) v(xd.xneut) v(qd) v(qdb)
+wrdata drv_tran.txt v(xdrv) v(xc.xdrv.xneut) v(qd) v(qdb)
+
+* flat top and bottom of xdrv, from 3 ns after each input crossing to 3 ns
+* before the next, because the comparator's edges take about 4 ns
+meas tran t_fall when qdiff=0 fall=1 td=$&t_edges
+meas tran t_rise when qdiff=0 rise=1 td=$&t_fall
+meas tran t_next when qdiff=0 fall=1 td=$&t_rise
+let top_from = t_fall + 3e-9
+let top_to = t_rise - 3e-9
+let bottom_from = t_rise + 3e-9
+let bottom_to = t_next - 3e-9
+meas tran top_max max v(xdrv) from=$&top_from to=$&top_to
+meas tran top_min min v(xdrv) from=$&top_from to=$&top_to
+meas tran bottom_max max v(xdrv) from=$&bottom_from to=$&bottom_to
+meas tran bottom_min min v(xdrv) from=$&bottom_from to=$&bottom_to
 
 * output impedance, (vb - va)/ia, phasors as c - js
 let va = vac - j(vas)
@@ -169,7 +176,6 @@ let flat_top = top_max - top_min
 let flat_bottom = bottom_max - bottom_min
 let flat_pct = 50*(flat_top + flat_bottom + abs(flat_top - flat_bottom))/(high - low)
 let crystal_ua = 1e6*ipeak
-let idd_run_ua = -1e6*irun
 echo "zout_re_ohm = $&zout_re_ohm"
 echo "zout_im_ohm = $&zout_im_ohm"
 echo "swing_mv = $&swing_mv"
@@ -178,15 +184,12 @@ echo "crystal_ua = $&crystal_ua"
 echo "delay_ns = $&delay_ns"
 echo "neut_ratio = $&neut_ratio"
 echo "neut_skew_deg = $&neut_skew_deg"
-echo "idd_run_ua = $&idd_run_ua"
 
 * powered down
 alterparam enable=0
 reset
 op
-let off_ua = -1e6*i(vdrv)
 let off_xdrv_mv = 1e3*v(xdrv)
-echo "off_ua = $&off_ua"
 echo "off_xdrv_mv = $&off_xdrv_mv"
 .endc
 .end
