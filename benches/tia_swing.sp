@@ -22,7 +22,7 @@ op
 let rest = v(xdut.vtia)
 echo "vtia_rest_v = $&rest"
 
-* the kick residue settles by 0.9 us, and the last eight periods are measured
+* record from 0.9 us, well after the kick, and measure the last eight periods
 save v(xdut.vtia) i(v.xq.vm) v(xdut.xcore.xtia.xamp_a) v(xsns)
 tran 0.1n 1.4u 0.9u 0.1n
 wrdata tia_swing.txt v(xdut.vtia) i(v.xq.vm) v(xdut.xcore.xtia.xamp_a) v(xsns)
