@@ -8,7 +8,7 @@ c0_loop: loop gain through a probe at vtia with the motional branches open, 1 MH
 xh vdd ibias clk core_harness
 ven enp 0 {vdd}
 ren enp en 1k
-xc vdd 0 ibias en xdrv xsns clk xsns vtia vcmp qd qdb qd qdb figxtal_core
+xc vdd 0 ibias en xdrv xsns clk xsns vtia vcmp qd qdb qd qdb fold fold neut neut figxtal_core
 xp vtia vcmp loop_probe
 xq xdrv xsns xtal cm=1e-24 c3=1e-24
 

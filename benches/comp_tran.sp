@@ -29,7 +29,7 @@ rsrc src vtia 100
 xc vdd_c 0 en ib_comp vtia q qd qdb xo_comp
 
 * driver with the crystal
-xd vdd_d 0 en ib_drv qd qdb xdrv xsns xo_drv
+xd vdd_d 0 en ib_drv qd qdb xdrv xsns fold fold neut neut xo_drv
 xcrystal xdrv xsns xtal
 rsns xsns 0 45
 

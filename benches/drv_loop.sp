@@ -4,9 +4,6 @@ drv_loop: driver loop gains, loaded output impedance, swing and delay at fs, cor
 .include benches/probe.sp
 .include ip/figxtal.sp
 
-* signoff supplies only the cells that a deck instantiates by name, and the
-* driver core is no cell of its own, so its file is read here
-.include ip/xo_drv.sp
 
 .param drv_v=0 drv_i=0 neut_v=0 neut_i=0 acs=0 enable={vdd}
 .param amp=0.1 cmot=9.8201p c3mot=0.5f
@@ -23,7 +20,7 @@ ren enp en 1k
 
 * comparator driven through the tia's output resistance, replica comparator on vtia
 xc vdd 0 ibias en xdrv xsns clk xsns vtia vcmp qd qdb qd qdb fold sink_gate neut_fold neut_gate
-+ figxtal_core_drv_loops
++ figxtal_core
 vsrc src 0 dc 0.4 ac {acs} sin(0.4 {amp} 16.0606meg)
 rsrc src vcmp 100
 xrref vdd ibrep ref_mirror

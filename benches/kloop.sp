@@ -9,7 +9,7 @@ kloop: loop gain at fs from rest through a probe at vtia, crystal tuned to fs, t
 xh vdd ibias clk core_harness
 ven enp 0 {vdd}
 ren enp en 1k
-xc vdd 0 ibias en xdrv xsns clk xsns vtia vcmp qd qdb qd qdb figxtal_core
+xc vdd 0 ibias en xdrv xsns clk xsns vtia vcmp qd qdb qd qdb fold fold neut neut figxtal_core
 xp vtia vcmp loop_probe
 xq xdrv xsns xtal lm=10u cm=9.8201p acm={acm} ipreset=100u tkick=0.5u
 

@@ -19,8 +19,8 @@ xq xdrv xsns xtal ipreset=0.5u tkick=10u
 .tran 0.1n 18u 0 0.1n
 .control
 set num_threads=1
-save i(v.xq.vm) v(xdut.vtia) v(xdut.qd) v(xdut.qdb) v(xdut.xcore.xbias.pg) v(xdut.xcore.xbias.nd) v(xdut.xcore.xdrv.xcore.level)
+save i(v.xq.vm) v(xdut.vtia) v(xdut.qd) v(xdut.qdb) v(xdut.xcore.xbias.pg) v(xdut.xcore.xbias.nd) v(xdut.xcore.xdrv.level)
 run
-wrdata powerup.txt i(v.xq.vm) v(xdut.vtia) v(xdut.qd) v(xdut.qdb) v(xdut.xcore.xbias.pg) v(xdut.xcore.xdrv.xcore.level)
+wrdata powerup.txt i(v.xq.vm) v(xdut.vtia) v(xdut.qd) v(xdut.qdb) v(xdut.xcore.xbias.pg) v(xdut.xcore.xdrv.level)
 .endc
 .end

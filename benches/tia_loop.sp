@@ -11,14 +11,14 @@ ren enp en 1k
 
 * loop opened between the feedback network and xsns; the driver inputs are
 * apart from the comparator, at rest through 1 kohm, and a replica driver loads qd and qdb
-xc vdd 0 ibias en xdrv xsns clk fbn vtia vtia qd qdb qdi qdbi figxtal_core
+xc vdd 0 ibias en xdrv xsns clk fbn vtia vtia qd qdb qdi qdbi fold fold neut neut figxtal_core
 xp fbn xsns loop_probe
 vqd qds 0 dc {vdd/2} ac {qac/2}
 vqdb qdbs 0 dc {vdd/2} ac {-qac/2}
 rqd qds qdi 1k
 rqdb qdbs qdbi 1k
 xrref vdd ibrep ref_mirror
-xrep vdd 0 vdd ibrep qd qdb xrep xsrep xo_drv
+xrep vdd 0 vdd ibrep qd qdb xrep xsrep rfold rfold rneut rneut xo_drv
 xqrep xrep xsrep xtal
 rsrep xsrep 0 45
 

@@ -16,7 +16,7 @@ ren enp en 1k
 xbias vdd 0 ibias en ib_tia ib_drv ib_comp xo_bias
 xtia vdd 0 en ib_tia xsns fbn vtia xo_tia
 xcomp vdd 0 en ib_comp vtia q qd qdb xo_comp
-xdrv vdd 0 en ib_drv qdi qdbi xdrv xsns xo_drv
+xdrv vdd 0 en ib_drv qdi qdbi xdrv xsns fold fold neut neut xo_drv
 xbuf vdd 0 q clk xo_buf
 
 * pad and route loads of the core
@@ -34,7 +34,7 @@ vqdb qdbs 0 dc {vdd/2} ac {-qac/2}
 rqd qds qdi 1k
 rqdb qdbs qdbi 1k
 xrref vdd ibrep ref_mirror
-xrep vdd 0 vdd ibrep qd qdb xrep xsrep xo_drv
+xrep vdd 0 vdd ibrep qd qdb xrep xsrep rfold rfold rneut rneut xo_drv
 xqrep xrep xsrep xtal
 rsrep xsrep 0 45
 

@@ -1,11 +1,8 @@
-.subckt xo_drv vdd vss en ib qd qdb xdrv xsns
-* ports: vdd vss supply, en ib in, qd qdb in, xdrv out, xsns inout
-xcore vdd vss en ib qd qdb xdrv xsns fold fold neut_fold neut_fold xo_drv_core
-.ends xo_drv
-
-* the output loops close through port pairs, joined above, so that the loop bench can open them
-.subckt xo_drv_core vdd vss en ib qd qdb xdrv xsns fold sink_gate neut_fold neut_gate
+.subckt xo_drv vdd vss en ib qd qdb xdrv xsns fold sink_gate neut_fold neut_gate
 * ports: vdd vss supply, en ib in, qd qdb in, xdrv out, xsns inout, fold sink_gate neut_fold neut_gate loop points
+
+* the output loops close through the port pairs fold/sink_gate and
+* neut_fold/neut_gate, which the top level joins, so that a bench can open them
 
 * enable
 xinv_p enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
@@ -88,4 +85,4 @@ xcw_d xdrv vss cparasitic c=10f
 xcw_n xneut vss cparasitic c=10f
 xcw_a gate_a vss cparasitic c=3f
 xcw_b gate_b vss cparasitic c=3f
-.ends xo_drv_core
+.ends xo_drv

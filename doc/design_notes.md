@@ -97,7 +97,7 @@ Each entry is a failure met while building the core, with its cause and the fix.
 | The powerup bench could not judge settling: a node was "still moving" at every corner. | qd and qdb of the revised comparator rest near 0 V, where 2% of the final value is far below any ripple. | settle_time takes a floor of 1% of the supply. |
 | The drain-source margins of tia_swing could not be read on the extracted TIA. | Its devices are flat fingers without their schematic names. | The bench prints drain-source voltages from nodes; the margin row is listed. |
 | The first crossings run reported half of its runs as errors. | Parallel runs of one bench shared signoff's output folder. | Each run gets its own --out folder. |
-| The driver loop bench on the top level stopped with 'unknown subckt' for the driver core. | signoff supplies only the cells that a deck instantiates by name, and the driver core is a subcircuit in the driver's netlist, not a cell. | The deck reads the driver's netlist itself. |
+| The driver loop bench on the top level stopped with 'unknown subckt' for the driver core. | signoff supplies only the cells that a deck instantiates by name, and the driver core was a subcircuit in the driver's netlist, not a cell. | The driver cell itself has the loop port pairs, and the core passes them out to the top level, which joins them. |
 | With the real comparator at the driver inputs, the flat top of xdrv read 33% at tt against 14% with ideal edges. | The comparator's edges take about 4 ns, so xdrv starts to move before the input crossing that ended the window. | The windows run from 3 ns after each crossing to 3 ns before the next (13.0% at tt). |
 
 ## Pulling
