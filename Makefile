@@ -1,6 +1,6 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
-LAYOUTS := xo_tia
+LAYOUTS := xo_tia xo_comp
 CONFIG := signoff/figxtal.toml
 CORNER ?= tt
 BENCH ?= osc
@@ -15,7 +15,7 @@ build: layout
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl layout/mark_resistors.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/mark_resistors.py
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	$(PYTHON) layout/mark_resistors.py $@

@@ -49,9 +49,11 @@ proc place_row {type list x} {
     global mos
     set top 0
     foreach {name w l nf drain gate source} $list {
-        lassign [place $type $name $x 0 w [expr {$w / $nf}] l $l nf $nf guard 1 \
-            conn_gates 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 100] x1 y1 x2 y2
-        set mos($name) [list $x1 $x2 $w $nf $drain $gate $source]
+        set bottom [expr {$w / $nf >= 0.5}]
+        set guard [expr {$bottom || $type ne "sg13_lv_nmos"}]
+        lassign [place $type $name $x 0 w [expr {$w / $nf}] l $l nf $nf guard $guard \
+            conn_gates 1 topc 1 botc $bottom gbc $bottom viasrc 0 viadrn 0 viagate 100] x1 y1 x2 y2
+        set mos($name) [list $x1 $x2 $w $nf $drain $gate $source $guard]
         set top [expr {max($top, $y2)}]
         set x [expr {$x2 + 3}]
     }
@@ -69,6 +71,10 @@ proc wire_transistors {} {
             set pitch [expr {[lindex [where $name S] 0] - $x0}]
             set ydrain $yc
             set ysource $yc
+            if {$w < 0.5} {
+                set ydrain [expr {$yc - 0.1}]
+                set ysource $ydrain
+            }
         } else {
             lassign [where $name D0] x0 yc
             set pitch [expr {[lindex [where $name S1] 0] - $x0}]
@@ -79,6 +85,7 @@ proc wire_transistors {} {
             set xc [expr {$x0 + $column * $pitch}]
             set yv [expr {$column % 2 ? $ysource : $ydrain}]
             rect via1 [expr {$xc - 0.13}] [expr {$yv - 0.11}] [expr {$xc + 0.13}] [expr {$yv + 0.11}]
+            if {$w < 0.5} { rect metal1 [expr {$xc - 0.145}] [expr {$yc - 0.27}] [expr {$xc + 0.145}] [expr {$yc + 0.055}] }
             if {$column % 2} { set last_source $xc } else { set last_drain $xc }
         }
         rect metal2 [expr {$x1 - 1.2}] [expr {$ydrain - 0.11}] [expr {$last_drain + 0.15}] [expr {$ydrain + 0.11}]
@@ -90,7 +97,7 @@ proc wire_transistors {} {
         lassign [where $name G] xg yg
         set side [expr {$yg > $yc ? 1 : -1}]
         rect metal2 [expr {$xg - 0.19}] [expr {$yg - 0.05 * $side}] [expr {$xg + 0.19}] [expr {$yg + 0.42 * $side}]
-        if {$nf == 1} {
+        if {$nf == 1 && $w >= 0.5} {
             set other [expr {2 * $yc - $yg}]
             rect metal2 [expr {$xg - 0.19}] [expr {$other + 0.1 * $side}] [expr {$xg + 0.19}] [expr {$other - 0.4 * $side}]
         }
@@ -107,8 +114,8 @@ proc wire_bulk {bulk} {
         set net [expr {$type eq "sg13_lv_nmos" ? "vss" : "vdd"}]
         rect metal1 $start -2 $end -1.2
         foreach name [array names mos] {
-            lassign $mos($name) x1 x2
-            if {$x1 < $start || $x2 > $end} continue
+            lassign $mos($name) x1 x2 w nf drain gate source guard
+            if {$x1 < $start || $x2 > $end || !$guard} continue
             lassign [where $name B] xb yb
             rect metal1 [expr {$xb - 0.4}] -1.6 [expr {$xb + 0.4}] $yb
         }
