@@ -48,7 +48,7 @@ The loop runs at a steady crystal current of 125 uA peak at tt (87 to 187 uA ove
 
 ## Results at tt
 
-All figures below are from `signoff run signoff/figxtal.toml` (the sign-off run that doc/results.md is written from) at tt, 1.2 V and 27 C. The TIA is simulated as its extracted layout; the other blocks are schematics with estimated wire loads, since they are not drawn yet. doc/results.md gives min, typ and max over the corners and mismatch samples of every row, and signoff/pending lists each row that is still open, with its reason.
+All figures below are from `signoff run signoff/figxtal.toml` (the sign-off run that doc/results.md is written from) at tt, 1.2 V and 27 C. The TIA is simulated as its extracted layout; the other blocks, the comparator included, were schematics with estimated wire loads in that run. The whole-core benches now read the extracted comparator as well. doc/results.md gives min, typ and max over the corners and mismatch samples of every row, and signoff/pending lists each row that is still open, with its reason.
 
 | figure | value | limit | bench |
 |---|---|---|---|
@@ -109,7 +109,7 @@ The project needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, Magic (for the la
 |---|---|
 | `make run` | installs the Python packages, builds the layout, runs the whole oscillator at tt (osc and steady) and prints its figures with each row met or missed; it exits 0 when the simulations ran |
 | `make test` | runs the measurement tests (pytest) |
-| `make layout` | draws the TIA with layout/xo_tia.tcl into build/layout/xo_tia.gds |
+| `make layout` | draws the TIA and the comparator with layout/xo_tia.tcl and layout/xo_comp.tcl into build/layout/ |
 | `make sim BENCH=pulling CORNER=ss_hot` | runs one bench at one corner |
 | `make signoff` | runs the whole sign-off of the core |
 | `make results` | writes doc/results.md from the last sign-off run |
@@ -125,4 +125,5 @@ The project needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, Magic (for the la
 | doc/results.md | min, typ and max of every row over the corners, generated |
 | doc/crossings.md | the crossings run, generated |
 | doc/xo_tia_layout.png | the TIA layout, drawn by layout/plot.py from the script's GDS |
+| doc/xo_comp_layout.png | the comparator layout, drawn the same way |
 | signoff/pending | every open row, cell and fault, with its reason |

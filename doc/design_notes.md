@@ -90,6 +90,19 @@ Each entry is a failure met while building the core, with its cause and the fix.
 | At ss_cold the small-signal gain at rest is about 12,000, so c0_loop reads +18.9 dB and kloop a k of 2,932; the crossing at ss, -40 C and 1.08 V with typical passives shows the same. At tt, ff_cold and ss_hot the gain is 100 to 250. | The AC-coupled inverters rest at a high-gain point of their replicas at ss_cold. | Open (c0_loop, start_time, powerup and powerup_spurious are listed). |
 | A single lead of 6 R and 5 C units left phi at -22.2 degrees at tt; more units in the same stage gained only 2.6 to 7.7 degrees. | The lead of one degenerated stage saturates near gm Rs/2. | The lead split over the first two stages, 8 R and 8 C units each: -0.44 degrees at tt. A ninth C unit in the second stage moved phi the wrong way (-1.08 degrees). |
 
+## Comparator layout
+
+The comparator is drawn by its own Magic script on the procedures that the TIA script uses. The input pairs are split in halves and placed as dummy, p, n, n, p, dummy; each pair's rppd loads stand side by side between dummies; the lead and degeneration strings and the lead capacitor banks are rows of the TIA's Rf and Cf units with a dummy at each end.
+
+| failure | cause | fix |
+|---|---|---|
+| LVS refused the comparator netlist. | The wiring estimates were ideal capacitors. | Removed; the extracted comparator carries its own wiring. |
+| Via1 width errors at every resistor end once the cells were kept apart in the GDS. | The stacks on the resistor heads put a second via1 over the heads' own via1, and Magic cut the two apart. | The stacks on resistor heads start at metal2, with a metal2 pad for its minimum area. |
+| Drain and source metal2 bars 0.04 um apart on the mirrors, replicas and inverters. | Their fingers are 0.5 or 1 um wide, too narrow for two bars over the diffusion. | Devices with fingers under 2 um are drawn as single-finger devices in parallel; LVS merges them. |
+| Metal1 and metal2 spacing errors on the 0.3 um switches. | A via on drain or source sits 0.155 um from the gate contacts above and below. | The bottom gate contact is left out and the vias sit 0.1 um lower. The NMOS switches have no guard ring, because its pSD then came within 0.3 um of the gate. |
+| pSD.i on the replica's 0.3 um PMOS switch (repoff). | Without the bottom gate contact the n-tap ring sits 0.07 um from the gate end and cuts the pSD back. | Open. |
+| Every lead string was shorted to vss. | The metal1 straps between unit heads crossed the substrate guard ring of every rppd unit. | Straps on metal2. |
+
 ## Measurement
 
 | failure | cause | fix |
