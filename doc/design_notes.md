@@ -102,6 +102,7 @@ The comparator is drawn by its own Magic script on the procedures that the TIA s
 | Metal1 and metal2 spacing errors on the 0.3 um switches. | A via on drain or source sits 0.155 um from the gate contacts above and below. | The bottom gate contact is left out and the vias sit 0.1 um lower. The NMOS switches have no guard ring, because its pSD then came within 0.3 um of the gate. |
 | pSD.i on the replica's 0.3 um PMOS switch (repoff). | Without the bottom gate contact the n-tap ring sits 0.07 um from the gate end and cuts the pSD back. | Open. |
 | Every lead string was shorted to vss. | The metal1 straps between unit heads crossed the substrate guard ring of every rppd unit. | Straps on metal2. |
+| On the extracted comparator comp_tran reads a clock duty of 60.5% at tt (58.8% at ss_cold, 65.3% at ss_hot), a gain at fs of 17 to 29 and a delay of 2.6 to 4.7 ns, against 49.7 to 50.1% on the schematic. With it in the core, kloop reads k of 3.9 and t90 of 2.82 ms at tt, and c0_loop -32.3 dB. | Not traced yet. The cell is 1.1 mm wide, so the stage outputs and the shared trip and footer nets run long metal4 tracks. | Open. A shorter row (folded transistor row, narrow devices with their own wiring instead of single-finger copies) comes first. |
 
 ## Measurement
 
