@@ -1,5 +1,3 @@
-load xo_comp -silent
-box 0 0 0 0
 source [file join [file dirname [info script]] draw.tcl]
 
 # devices: name, total width, length, fingers, drain, gate, source
@@ -62,9 +60,14 @@ set pmos {
 # because the drain and source bars of one device need the height
 set narrow 2
 
+# the 0.3 um pmos switch has no ring of its own: its n-tap ring would sit
+# 0.07 um from the gate end and cut back the psd. its well is joined to the
+# well of the pmos beside it instead.
+set ringless {repoff repp_1}
+
 # resistors: name, generator, width, length, ends; capacitors: name, width, length, top, bottom
 set long {
-    rlev rppd 0.5 39 ib nd
+    rlev rppd 0.5 39 nd ib
     rinp rhigh 0.5 310 inp ib
     rinn rhigh 0.5 310 inn ib
     rnf2 rhigh 0.5 75 nd nf2
@@ -90,12 +93,14 @@ set loads {
 }
 
 # lead and degeneration: series strings of the tia's rf unit, parallel banks of its cf unit
+# the degeneration string is drawn in two halves on either side of its loads
 set unit_r {2 7.5}
 set unit_c {13 13}
 set strings {
     lead1 8 s1p s1n
     lead2 8 s2p s2n
-    deg3 12 s3p s3n
+    deg3a 6 s3p deg3m
+    deg3b 6 deg3m s3n
 }
 set banks {
     lead1 8 s1p s1n
@@ -113,88 +118,110 @@ set capacitors {
     cq 10 10 vq vss
 }
 
-# transistor row
-proc spread {list} {
-    global narrow
+# floorplan: three bands stacked by signal flow, each mirror-symmetric about x = 0
+# rows run left to right; axis names the first and last device or unit of the centre group
+# long resistors: name, row under the band, side, device that the inner end aims at
+proc fingers {name count} {
     set out {}
+    for {set index 1} {$index <= $count} {incr index} { lappend out ${name}_$index }
+    return $out
+}
+set bands {xo_comp_front xo_comp_stage3 xo_comp_replica}
+set band(xo_comp_front) [dict create \
+    row [list diooff dio_1 dio_2 {*}[fingers tail2p 6] {*}[fingers tail1p 8] \
+        dummy2l m2pa m2na dummy1l m1pa m1na m1nb m1pb dummy1r m2nb m2pb dummy2r \
+        {*}[fingers tail1n 8] {*}[fingers tail2n 6] dio_3 dio_4] \
+    axis {dummy2l dummy2r} \
+    upright {cap:cin string:lead1 bank:lead1 lane:d2p rl2l rl2p rl1l rl1n rl1p rl1r rl2n rl2r lane:d2n bank:lead2 string:lead2 cap:cref} \
+    upright_axis {rl2l rl2r} \
+    long {rinp 0 left m2pa rinn 0 right m2pb rlev 1 left tail1p_1} \
+    tracks {d1n d1p d2p d2n s1p s1n s2p s2n inp inn nd} \
+    channel 24]
+set band(xo_comp_stage3) [dict create \
+    row [list qoff {*}[fingers qp 2] {*}[fingers qn 2] {*}[fingers qf 2] qaf {*}[fingers sqdf 8] \
+        qap qan qdoff {*}[fingers sqdp 8] {*}[fingers sqdn 8] {*}[fingers tail3p 6] \
+        dummy3l m3pa m3na m3nb m3pb dummy3r {*}[fingers tail3n 6] \
+        {*}[fingers sqdbn 8] {*}[fingers sqdbp 8] qdboff qadn qadp {*}[fingers sqdbf 8]] \
+    axis {dummy3l dummy3r} \
+    upright {cap:cq cap:cqa cap:cfd cap:ccd string:deg3a rl3l rl3p rl3n rl3r string:deg3b cap:ccdb cap:cfdb} \
+    upright_axis {rl3l rl3r} \
+    long {rld 0 left qdoff rldb 0 right qdboff rbd 1 left sqdn_1 rbdb 1 right sqdbn_1} \
+    tracks {d2p d2n gd gdb qd qdb d3n d3p s3p s3n deg3m qa vd vdb} \
+    channel 32]
+set band(xo_comp_replica) [dict create \
+    row [list enbn enbp repoff {*}[fingers repp 8] {*}[fingers repn 8] {*}[fingers repf 8]] \
+    axis {repp_1 repn_8} \
+    upright {cap:crep} \
+    upright_axis {crep crep} \
+    long {rnf2 0 left repp_1 rnf3 0 right repn_8} \
+    tracks {trip vrep} \
+    channel 14]
+
+# nets shared between bands run on metal5 lanes left of every band
+set shared {vdd vss en enb nd nf2 nf3 trip}
+set lane_x -375
+set gap 6
+
+proc spread {list type} {
+    global narrow device
     foreach {name w l nf drain gate source} $list {
         if {$nf > 1 && $w / $nf < $narrow} {
             for {set finger 1} {$finger <= $nf} {incr finger} {
-                lappend out ${name}_$finger [expr {double($w) / $nf}] $l 1 $drain $gate $source
+                set device(${name}_$finger) [list $type [expr {double($w) / $nf}] $l 1 $drain $gate $source]
             }
         } else {
-            lappend out $name $w $l $nf $drain $gate $source
+            set device($name) [list $type $w $l $nf $drain $gate $source]
         }
     }
-    return $out
 }
-set x 0
-set top_a 0
-set bulk {}
-foreach {type list} [list sg13_lv_nmos [spread $nmos] sg13_lv_pmos [spread $pmos]] {
-    set start [expr {$x - 2.5}]
-    lassign [place_row $type $list $x] x top
-    set top_a [expr {max($top_a, $top)}]
-    lappend bulk $type $start [expr {$x - 3}]
-}
-set channel [expr {$top_a + 2}]
-set row_b [expr {$channel + 52}]
+spread $nmos sg13_lv_nmos
+spread $pmos sg13_lv_pmos
+foreach {name generator w l first second} $loads { set load($name) [list $generator $w $l $first $second] }
+foreach {name count first last} $strings { set string($name) [list $count $first $last] }
+foreach {name count top bottom} $banks { set bank($name) [list $count $top $bottom] }
+foreach {name w l top bottom} $capacitors { set capacitor($name) [list $w $l $top $bottom] }
+foreach {name generator w l first second} $long { set resistor($name) [list $generator $w $l $first $second] }
 
-# upright units above the channel: strings, loads, capacitor banks
-set x 0
-set blocked {}
-lassign $unit_r rw rl
-lassign $unit_c cw cl
-foreach {string count first last} $strings {
-    lassign [unit rppd ${string}_dl $x $row_b w $rw l $rl bar 0] x1 y1 x2 y2
-    set res(${string}_dl) [list $x2 vss vss]
-    set x [expr {$x2 + 1}]
-    set units {}
-    for {set index 1} {$index <= $count} {incr index} {
-        lassign [unit rppd ${string}_r$index $x $row_b w $rw l $rl bar 0] x1 y1 x2 y2
-        lappend units ${string}_r$index
-        set x [expr {$x2 + 1}]
-    }
-    lassign [unit rppd ${string}_dr $x $row_b w $rw l $rl bar 0] x1 y1 x2 y2
-    set res(${string}_dr) [list $x2 vss vss]
-    set x [expr {$x2 + 2.5}]
-    set string_units($string) [list $units $first $last]
-}
-foreach {name generator w l first second} $loads {
-    lassign [unit $generator $name $x $row_b w $w l $l bar 0] x1 y1 x2 y2
-    set res($name) [list $x2 $first $second]
-    set x [expr {$x2 + 2.5}]
-}
-foreach {bank count top bottom} $banks {
-    set names [list ${bank}_cl]
-    for {set index 1} {$index <= $count} {incr index} { lappend names ${bank}_c$index }
-    lappend names ${bank}_cr
+# transistor row of mixed types, a bulk rail segment for each run of one type
+# a change of type leaves 2 um more, because the rail's riser sits beside the segment's first device
+proc place_mixed {names} {
+    global device mos ringless
+    set x 0
+    set top 0
+    set bulk {}
+    set previous {}
     foreach name $names {
-        lassign [place cap_cmim $name $x $row_b w $cw l $cl lmax $cl wmax $cw] x1 y1 x2 y2
-        set cap($name) [list $x1 $y1 $top $bottom]
-        if {[string match {*_c[lr]} $name]} { set cap($name) [list $x1 $y1 vss vss] }
-        set x [expr {$x2 + 2}]
+        lassign $device($name) type w l nf drain gate source
+        if {$type ne $previous} {
+            if {$previous ne {}} {
+                lappend bulk $previous $start [expr {$x - 3}]
+                set x [expr {$x + 2}]
+            }
+            set start [expr {$x - 2.5}]
+            set previous $type
+        }
+        set bottom [expr {$w / $nf >= 0.5}]
+        set guard [expr {($bottom || $type ne "sg13_lv_nmos") && $name ne [lindex $ringless 0]}]
+        lassign [place $type $name $x 0 w [expr {$w / $nf}] l $l nf $nf guard $guard \
+            conn_gates 1 topc 1 botc $bottom gbc $bottom viasrc 0 viadrn 0 viagate 100] x1 y1 x2 y2
+        set mos($name) [list $x1 $x2 $w $nf $drain $gate $source $guard]
+        set top [expr {max($top, $y2)}]
+        set x [expr {$x2 + 3}]
     }
-}
-foreach {name w l first second} $capacitors {
-    lassign [place cap_cmim $name $x $row_b w $w l $l lmax $l wmax $w] x1 y1 x2 y2
-    set cap($name) [list $x1 $y1 $first $second]
-    set x [expr {$x2 + 2}]
+    lappend bulk $previous $start [expr {$x - 3}]
+    return [list $top $bulk]
 }
 
-# every metal5 and metal6 riser from above, which the long resistors must miss
-foreach name [array names res] {
-    lassign $res($name) x2
-    lappend blocked [expr {$x2 + 0.8}] [lindex [where $name R2] 0]
+proc bounds {name} {
+    select cell $name
+    return [box values]
 }
-foreach string [array names string_units] {
-    lassign $string_units($string) units
-    lappend blocked [lindex [where [lindex $units 0] R1] 0] [lindex [where [lindex $units end] R1] 0]
+
+proc shift {name dx} {
+    lassign [bounds $name] x1 y1
+    move to [snap [expr {$x1 + $dx}]]um [snap $y1]um
 }
-foreach name [array names cap] {
-    lassign $cap($name) x1
-    lappend blocked [expr {$x1 + 1.5}] [lindex [where $name C1] 0]
-}
+
 proc clear {x} {
     global blocked
     foreach other $blocked {
@@ -203,50 +230,259 @@ proc clear {x} {
     return 1
 }
 
-# long resistors under the transistor row, each slid right until both ends are clear
-set x 20
-set y -6.2
-foreach {name generator w l first second} $long {
-    lassign [place $generator $name $x $y w $w l $l bar 0] x1 y1 x2 y2
-    while {![clear [lindex [where $name R1] 0]] || ![clear [lindex [where $name R2] 0]]} {
-        set x [expr {$x + 0.5}]
-        select cell $name
+proc draw_band {name} {
+    global band device mos res cap turned risers blocked unit_r unit_c load string bank capacitor \
+        resistor lanes shared lane_x gap track span used placed
+    array unset mos
+    array unset res
+    array unset cap
+    array unset turned
+    set risers {}
+    set blocked {}
+    set spec $band($name)
+    load $name -silent
+    box 0 0 0 0
+
+    lassign [place_mixed [dict get $spec row]] top_a bulk
+    lassign [dict get $spec axis] first last
+    set axis [expr {([lindex [bounds $first] 0] + [lindex [bounds $last] 2]) / 2}]
+    set channel [expr {$top_a + 2}]
+    set row_b [expr {$channel + 1.3 * [dict get $spec channel] + 4}]
+
+    # upright units above the channel, centred on the axis afterwards
+    set x 0
+    set units {}
+    set own_lanes {}
+    lassign $unit_r rw rl
+    lassign $unit_c cw cl
+    set string_units {}
+    foreach item [dict get $spec upright] {
+        lassign [split $item :] kind item_name
+        if {$item_name eq ""} { set item_name $kind; set kind load }
+        switch $kind {
+            load {
+                lassign $load($item_name) generator w l first second
+                lassign [unit $generator $item_name $x $row_b w $w l $l bar 0] x1 y1 x2 y2
+                lappend units [list res $item_name $first $second]
+                set x [expr {$x2 + 2.5}]
+            }
+            string {
+                lassign $string($item_name) count first last
+                set members {}
+                foreach unit_name [list ${item_name}_dl {*}[fingers ${item_name}_r $count] ${item_name}_dr] {
+                    lassign [unit rppd $unit_name $x $row_b w $rw l $rl bar 0] x1 y1 x2 y2
+                    if {[string match *_d? $unit_name]} {
+                        lappend units [list res $unit_name vss vss]
+                    } else {
+                        lappend members $unit_name
+                    }
+                    set x [expr {$x2 + 1}]
+                }
+                set x [expr {$x + 1.5}]
+                lappend string_units [list $members $first $last]
+            }
+            bank {
+                lassign $bank($item_name) count top bottom
+                foreach cap_name [list ${item_name}_cl {*}[fingers ${item_name}_c $count] ${item_name}_cr] {
+                    lassign [place cap_cmim $cap_name $x $row_b w $cw l $cl lmax $cl wmax $cw] x1 y1 x2 y2
+                    if {[string match {*_c[lr]} $cap_name]} {
+                        lappend units [list cap $cap_name vss vss]
+                    } else {
+                        lappend units [list cap $cap_name $top $bottom]
+                    }
+                    set x [expr {$x2 + 2}]
+                }
+            }
+            cap {
+                lassign $capacitor($item_name) w l top bottom
+                lassign [place cap_cmim $item_name $x $row_b w $w l $l lmax $l wmax $w] x1 y1 x2 y2
+                lappend units [list cap $item_name $top $bottom]
+                set x [expr {$x2 + 2}]
+            }
+            lane {
+                lappend own_lanes $item_name [expr {$x + 2.5}]
+                set x [expr {$x + $gap}]
+            }
+        }
+    }
+    lassign [dict get $spec upright_axis] first last
+    set centre [expr {([lindex [bounds $first] 0] + [lindex [bounds $last] 2]) / 2}]
+    set dx [snap [expr {$axis - $centre}]]
+    set top_b 0
+    foreach entry $units { shift [lindex $entry 1] $dx }
+    foreach entry $string_units { foreach member [lindex $entry 0] { shift $member $dx } }
+    foreach entry $units {
+        lassign $entry kind unit_name first second
+        lassign [bounds $unit_name] x1 y1 x2 y2
+        set top_b [expr {max($top_b, $y2)}]
+        if {$kind eq "res"} { set res($unit_name) [list $x2 $first $second] } else { set cap($unit_name) [list $x1 $y1 $first $second] }
+    }
+    foreach entry $string_units {
+        foreach member [lindex $entry 0] { set top_b [expr {max($top_b, [lindex [bounds $member] 3])}] }
+    }
+
+    # every metal5 and metal6 riser from above, which the long resistors must miss
+    foreach unit_name [array names res] {
+        lassign $res($unit_name) x2
+        lappend blocked [expr {$x2 + 0.8}] [lindex [where $unit_name R2] 0]
+    }
+    foreach entry $string_units {
+        set members [lindex $entry 0]
+        lappend blocked [lindex [where [lindex $members 0] R1] 0] [lindex [where [lindex $members end] R1] 0]
+    }
+    foreach cap_name [array names cap] {
+        lassign $cap($cap_name) x1
+        lappend blocked [expr {$x1 + 1.5}] [lindex [where $cap_name C1] 0]
+    }
+
+    # lanes: shared nets at the left edge, and the nets handed to the next band
+    set exits {}
+    foreach {net x} $own_lanes {
+        set lanes($net) [expr {$x + $dx - $axis}]
+        lappend exits $net [expr {$x + $dx}] up
+    }
+    foreach {net x_abs} [array get lanes] {
+        if {$net in [dict get $spec tracks] && $net ni [dict keys $own_lanes]} {
+            lappend exits $net [expr {$x_abs + $axis}] down
+        }
+    }
+    foreach {net x direction} $exits { lappend blocked $x }
+
+    # long resistors under the row, each slid outwards until both ends are clear
+    set bottom -2
+    foreach {resistor_name row side target} [dict get $spec long] {
+        lassign $resistor($resistor_name) generator w l first second
+        if {$side eq "right"} { lassign [list $second $first] first second }
+        set y [expr {-6.2 - 3.55 * $row}]
+        lassign [place $generator $resistor_name 0 $y w $w l $l bar 0] x1 y1 x2 y2
+        set length [expr {$x2 - $x1}]
+        lassign [bounds $target] tx1 ty1 tx2
+        if {$side eq "left"} {
+            set x [expr {$tx2 - $length}]
+            set step -0.5
+        } else {
+            set x $tx1
+            set step 0.5
+        }
+        select cell $resistor_name
         move to [snap $x]um [snap $y]um
+        while {![clear [lindex [where $resistor_name R1] 0]] || ![clear [lindex [where $resistor_name R2] 0]]} {
+            set x [expr {$x + $step}]
+            select cell $resistor_name
+            move to [snap $x]um [snap $y]um
+        }
+        lappend blocked [lindex [where $resistor_name R1] 0] [lindex [where $resistor_name R2] 0]
+        set turned($resistor_name) [list $first $second]
+        set bottom [expr {min($bottom, $y1)}]
     }
-    lappend blocked [lindex [where $name R1] 0] [lindex [where $name R2] 0]
-    set turned($name) [list $first $second]
-    set x [expr {$x + 5}]
-    set y [expr {2 * $y1 - $y2 - 1}]
+    set y_top [expr {$top_b + 1}]
+    set y_bottom [expr {$bottom - 1}]
+
+    select top cell
+    wire_transistors
+    wire_bulk $bulk
+    wire_upright
+    wire_turned
+    wire_capacitors
+
+    # strings snake between their heads on metal2, over the guard rings, their two ends drop straight
+    foreach entry $string_units {
+        lassign $entry members first last
+        set count [llength $members]
+        for {set index 0} {$index < $count - 1} {incr index} {
+            set head [expr {$index % 2 ? "R1" : "R2"}]
+            lassign [where [lindex $members $index] $head] xa ya
+            lassign [where [lindex $members [expr {$index + 1}]] $head] xb yb
+            rect metal2 $xa [expr {$ya - 0.3}] $xb [expr {$ya + 0.3}]
+        }
+        foreach unit_name [list [lindex $members 0] [lindex $members end]] net [list $first $last] {
+            lassign [where $unit_name R1] xr yr
+            lift $xr $yr
+            lappend risers $net $xr $yr 5
+        }
+    }
+
+    foreach {net x direction} $exits {
+        lappend risers $net $x [expr {$direction eq "up" ? $y_top : $y_bottom}] 5
+    }
+    set nets {}
+    foreach {net x y level} $risers { if {$net ni $nets} { lappend nets $net } }
+    set index 0
+    foreach net $shared {
+        if {$net in $nets} {
+            lappend risers $net [expr {$lane_x - 1.6 * $index + $axis}] $y_top 5
+            lappend risers $net [expr {$lane_x - 1.6 * $index + $axis}] $y_bottom 5
+            lappend used($net) $name
+        }
+        incr index
+    }
+    set order {}
+    foreach net [concat [dict get $spec tracks] $nets] {
+        if {$net in $nets && $net ni $order} { lappend order $net }
+    }
+    if {[llength $order] > [dict get $spec channel]} { error "$name: [llength $order] nets for [dict get $spec channel] tracks" }
+    wire_channel $order $channel
+
+    foreach net $order {
+        set placed($name,$net) [list $track($net) [expr {[lindex [lsort -real $span($net)] 0] - $axis}]]
+    }
+    return [list $axis $y_bottom $y_top]
 }
 
-select top cell
-set risers {}
-wire_transistors
-wire_bulk $bulk
-wire_upright
-wire_turned
-wire_capacitors
-
-# strings snake between their heads on metal2, over the guard rings, their two ends drop straight
-foreach string [array names string_units] {
-    lassign $string_units($string) units first last
-    set count [llength $units]
-    for {set index 0} {$index < $count - 1} {incr index} {
-        set head [expr {$index % 2 ? "R1" : "R2"}]
-        lassign [where [lindex $units $index] $head] xa ya
-        lassign [where [lindex $units [expr {$index + 1}]] $head] xb yb
-        rect metal2 $xa [expr {$ya - 0.3}] $xb [expr {$ya + 0.3}]
-    }
-    foreach name [list [lindex $units 0] [lindex $units end]] net [list $first $last] {
-        lassign [where $name R1] xr yr
-        lift $xr $yr
-        lappend risers $net $xr $yr 5
-    }
+# the ringless switch shares the well of its neighbour
+proc join_wells {} {
+    global ringless
+    lassign [bounds [lindex $ringless 0]] ax1 ay1 ax2 ay2
+    lassign [bounds [lindex $ringless 1]] bx1 by1 bx2 by2
+    rect nwell [expr {$ax1 - 0.4}] [expr {min($ay1, $by1)}] [expr {$bx1 + 1}] [expr {max($ay2, $by2)}]
 }
 
-wire_channel {vdd vss en enb ib nd inp inn s1p s1n d1n d1p s2p s2n d2p d2n s3p s3n d3n d3p
-    nf2 nf3 trip vrep gd vd gdb vdb qd qdb qa vqa q vq vtia} $channel
-label_ports {vdd vss en ib vtia q qd qdb}
+set y 0
+foreach name $bands {
+    lassign [draw_band $name] axis y_bottom y_top
+    if {$name eq "xo_comp_replica"} { join_wells }
+    set frame($name) [list $axis [expr {$y - $y_bottom}]]
+    set edge($name) [list $y [expr {$y - $y_bottom + $y_top}]]
+    set y [expr {$y - $y_bottom + $y_top + 3}]
+}
+
+load xo_comp -silent
+foreach name $bands {
+    lassign $frame($name) axis offset
+    box [snap [expr {-$axis}]]um [snap $offset]um [snap [expr {-$axis}]]um [snap $offset]um
+    getcell $name child 0 0
+}
+
+# lanes between the bands
+set index 0
+foreach net $shared {
+    if {[info exists used($net)] && [llength $used($net)] > 1} {
+        set x [expr {$lane_x - 1.6 * $index}]
+        set low [lindex $edge([lindex $used($net) 0]) 1]
+        set high [lindex $edge([lindex $used($net) end]) 0]
+        rect metal5 [expr {$x - 0.25}] [expr {$low - 1}] [expr {$x + 0.25}] [expr {$high + 1}]
+    }
+    incr index
+}
+foreach {net x} [array get lanes] {
+    set low [lindex $edge([lindex $bands 0]) 1]
+    set high [lindex $edge([lindex $bands 1]) 0]
+    rect metal5 [expr {$x - 0.25}] [expr {$low - 1}] [expr {$x + 0.25}] [expr {$high + 1}]
+}
+
+# ports, in the order of the subcircuit
+set number 0
+foreach net {vdd vss en ib vtia q qd qdb} {
+    foreach name $bands {
+        if {[info exists placed($name,$net)]} break
+    }
+    lassign $placed($name,$net) yt x
+    set yt [expr {$yt + [lindex $frame($name) 1]}]
+    rect metal4 [expr {$x - 0.25}] [expr {$yt - 0.25}] [expr {$x + 0.25}] [expr {$yt + 0.25}]
+    box [snap [expr {$x - 0.1}]]um [snap [expr {$yt - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$yt + 0.1}]]um
+    label $net c metal4
+    port make [incr number]
+}
 
 gds write xo_comp.gds
 quit -noprompt
