@@ -121,6 +121,8 @@ set capacitors {
 # floorplan: three bands stacked by signal flow, each mirror-symmetric about x = 0
 # rows run left to right; axis names the first and last device or unit of the centre group
 # long resistors: name, row under the band, side, device that the inner end aims at
+# low nets run on their own metal4 track just above or below their devices, outside the channel;
+# each inverter's gate and drain tracks lie on opposite sides of the row to keep the miller coupling small
 proc fingers {name count} {
     set out {}
     for {set index 1} {$index <= $count} {incr index} { lappend out ${name}_$index }
@@ -135,19 +137,21 @@ set band(xo_comp_front) [dict create \
     upright {cap:cin string:lead1 bank:lead1 lane:d2p rl2l rl2p rl1l rl1n rl1p rl1r rl2n rl2r lane:d2n bank:lead2 string:lead2 cap:cref} \
     upright_axis {rl2l rl2r} \
     long {rinp 0 left m2pa rinn 0 right m2pb rlev 1 left tail1p_1} \
-    tracks {d1n d1p d2p d2n s1p s1n s2p s2n inp inn nd} \
-    channel 24]
+    tracks {d1n d1p d2p d2n inp inn s2p s1p s1n s2n nd} \
+    low {} \
+    channel 16]
 set band(xo_comp_stage3) [dict create \
     row [list qoff {*}[fingers qp 2] {*}[fingers qn 2] {*}[fingers qf 2] qaf {*}[fingers sqdf 8] \
-        qap qan qdoff {*}[fingers sqdp 8] {*}[fingers sqdn 8] {*}[fingers tail3p 6] \
-        dummy3l m3pa m3na m3nb m3pb dummy3r {*}[fingers tail3n 6] \
-        {*}[fingers sqdbn 8] {*}[fingers sqdbp 8] qdboff qadn qadp {*}[fingers sqdbf 8]] \
+        {*}[fingers tail3p 6] qap qan qdoff {*}[fingers sqdp 8] {*}[fingers sqdn 8] \
+        dummy3l m3pa m3na m3nb m3pb dummy3r {*}[fingers sqdbn 8] {*}[fingers sqdbp 8] \
+        qdboff qadn qadp {*}[fingers tail3n 6] {*}[fingers sqdbf 8]] \
     axis {dummy3l dummy3r} \
-    upright {cap:cq cap:cqa cap:cfd cap:ccd string:deg3a rl3l rl3p rl3n rl3r string:deg3b cap:ccdb cap:cfdb} \
+    upright {cap:cq cap:cqa cap:cfd string:deg3a cap:ccd rl3l rl3p rl3n rl3r cap:ccdb string:deg3b cap:cfdb} \
     upright_axis {rl3l rl3r} \
     long {rld 0 left qdoff rldb 0 right qdboff rbd 1 left sqdn_1 rbdb 1 right sqdbn_1} \
-    tracks {d2p d2n gd gdb qd qdb d3n d3p s3p s3n deg3m qa vd vdb} \
-    channel 32]
+    tracks {d3n d3p d2p d2n s3p s3n deg3m qa vd vdb} \
+    low {gd above qd below gdb above qdb below} \
+    channel 21]
 set band(xo_comp_replica) [dict create \
     row [list enbn enbp repoff {*}[fingers repp 8] {*}[fingers repn 8] {*}[fingers repf 8]] \
     axis {repp_1 repn_8} \
@@ -155,7 +159,8 @@ set band(xo_comp_replica) [dict create \
     upright_axis {crep crep} \
     long {rnf2 0 left repp_1 rnf3 0 right repn_8} \
     tracks {trip vrep} \
-    channel 14]
+    low {} \
+    channel 9]
 
 # nets shared between bands run on metal5 lanes left of every band
 set shared {vdd vss en enb nd nf2 nf3 trip}
@@ -247,7 +252,7 @@ proc draw_band {name} {
     lassign [dict get $spec axis] first last
     set axis [expr {([lindex [bounds $first] 0] + [lindex [bounds $last] 2]) / 2}]
     set channel [expr {$top_a + 2}]
-    set row_b [expr {$channel + 1.3 * [dict get $spec channel] + 4}]
+    set row_b [expr {$channel + 1.3 * [dict get $spec channel] + 3}]
 
     # upright units above the channel, centred on the axis afterwards
     set x 0
@@ -416,10 +421,28 @@ proc draw_band {name} {
         }
         incr index
     }
+    set all $risers
+    foreach {net side} [dict get $spec low] {
+        set risers {}
+        set low_top 0
+        foreach {riser_net x y level} $all { if {$riser_net eq $net} { lappend risers $net $x $y $level } }
+        foreach device_name [array names mos] {
+            if {$net in [lrange $mos($device_name) 4 6]} {
+                set low_top [expr {max($low_top, [lindex [bounds $device_name] 3])}]
+            }
+        }
+        set y [expr {$side eq "above" ? $low_top + 0.9 : -0.6}]
+        wire_channel [list $net] [expr {$y - 2.3}]
+        set placed($name,$net) [list $track($net) [expr {[lindex [lsort -real $span($net)] 0] - $axis}]]
+    }
+    set low [dict keys [dict get $spec low]]
+    set risers {}
+    foreach {net x y level} $all { if {$net ni $low} { lappend risers $net $x $y $level } }
     set order {}
     foreach net [concat [dict get $spec tracks] $nets] {
-        if {$net in $nets && $net ni $order} { lappend order $net }
+        if {$net in $nets && $net ni $order && $net ni $low} { lappend order $net }
     }
+    puts "BAND $name [llength $order] of [dict get $spec channel] tracks"
     if {[llength $order] > [dict get $spec channel]} { error "$name: [llength $order] nets for [dict get $spec channel] tracks" }
     wire_channel $order $channel
 
