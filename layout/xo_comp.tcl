@@ -122,7 +122,8 @@ set capacitors {
 # rows run left to right; axis names the first and last device or unit of the centre group
 # long resistors: name, row under the band, side, device that the inner end aims at
 # low nets run on their own metal4 track just above or below their devices, outside the channel;
-# each inverter's gate and drain tracks lie on opposite sides of the row to keep the miller coupling small
+# each inverter's gate and drain tracks lie on opposite sides of the row to keep the miller coupling small,
+# and the clock path's tracks lie one step further out
 proc fingers {name count} {
     set out {}
     for {set index 1} {$index <= $count} {incr index} { lappend out ${name}_$index }
@@ -137,21 +138,21 @@ set band(xo_comp_front) [dict create \
     upright {cap:cin string:lead1 bank:lead1 lane:d2p rl2l rl2p rl1l rl1n rl1p rl1r rl2n rl2r lane:d2n bank:lead2 string:lead2 cap:cref} \
     upright_axis {rl2l rl2r} \
     long {rinp 0 left m2pa rinn 0 right m2pb rlev 1 left tail1p_1} \
-    tracks {d1n d1p d2p d2n inp inn s2p s1p s1n s2n nd} \
+    tracks {d1n d1p d2p d2n inp inn s1n s1p s2p s2n nd} \
     low {} \
     channel 16]
 set band(xo_comp_stage3) [dict create \
-    row [list qoff {*}[fingers qp 2] {*}[fingers qn 2] {*}[fingers qf 2] qaf {*}[fingers sqdf 8] \
-        {*}[fingers tail3p 6] qap qan qdoff {*}[fingers sqdp 8] {*}[fingers sqdn 8] \
+    row [list {*}[fingers sqdf 8] {*}[fingers tail3p 6] {*}[fingers qf 2] qaf qoff {*}[fingers qp 2] {*}[fingers qn 2] \
+        qap qan qdoff {*}[fingers sqdp 8] {*}[fingers sqdn 8] \
         dummy3l m3pa m3na m3nb m3pb dummy3r {*}[fingers sqdbn 8] {*}[fingers sqdbp 8] \
         qdboff qadn qadp {*}[fingers tail3n 6] {*}[fingers sqdbf 8]] \
     axis {dummy3l dummy3r} \
-    upright {cap:cq cap:cqa cap:cfd string:deg3a cap:ccd rl3l rl3p rl3n rl3r cap:ccdb string:deg3b cap:cfdb} \
+    upright {cap:cfd cap:cq cap:cqa string:deg3a cap:ccd rl3l rl3p rl3n rl3r cap:ccdb string:deg3b cap:cfdb} \
     upright_axis {rl3l rl3r} \
     long {rld 0 left qdoff rldb 0 right qdboff rbd 1 left sqdn_1 rbdb 1 right sqdbn_1} \
     tracks {d3n d3p d2p d2n s3p s3n deg3m qa vd vdb} \
-    low {gd above qd below gdb above qdb below} \
-    channel 21]
+    low {gd above qd below gdb above qdb below qa above2 q below2} \
+    channel 19]
 set band(xo_comp_replica) [dict create \
     row [list enbn enbp repoff {*}[fingers repp 8] {*}[fingers repn 8] {*}[fingers repf 8]] \
     axis {repp_1 repn_8} \
@@ -431,7 +432,7 @@ proc draw_band {name} {
                 set low_top [expr {max($low_top, [lindex [bounds $device_name] 3])}]
             }
         }
-        set y [expr {$side eq "above" ? $low_top + 0.9 : -0.6}]
+        set y [dict get [list above [expr {$low_top + 0.9}] above2 [expr {$low_top + 2.2}] below -0.6 below2 -1.9] $side]
         wire_channel [list $net] [expr {$y - 2.3}]
         set placed($name,$net) [list $track($net) [expr {[lindex [lsort -real $span($net)] 0] - $axis}]]
     }
