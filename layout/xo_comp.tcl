@@ -56,14 +56,15 @@ set pmos {
     qoff 0.6 0.13 1 q en vdd
 }
 
-# fingers narrower than this are drawn as single-finger devices in parallel,
-# because the drain and source bars of one device need the height
+# fingers narrower than this leave no room for drain and source bars over the
+# diffusion: drains leave upwards on metal2 to a bar above the device, sources
+# downwards to a bar below it, and the gate through a stacked via on its strap
 set narrow 2
 
 # the 0.3 um pmos switch has no ring of its own: its n-tap ring would sit
 # 0.07 um from the gate end and cut back the psd. its well is joined to the
 # well of the pmos beside it instead.
-set ringless {repoff repp_1}
+set ringless {repoff repp}
 
 # resistors: name, generator, width, length, ends; capacitors: name, width, length, top, bottom
 set long {
@@ -131,34 +132,31 @@ proc fingers {name count} {
 }
 set bands {xo_comp_front xo_comp_stage3 xo_comp_replica}
 set band(xo_comp_front) [dict create \
-    row [list diooff dio_1 dio_2 {*}[fingers tail2p 6] {*}[fingers tail1p 8] \
-        dummy2l m2pa m2na dummy1l m1pa m1na m1nb m1pb dummy1r m2nb m2pb dummy2r \
-        {*}[fingers tail1n 8] {*}[fingers tail2n 6] dio_3 dio_4] \
+    row {dio_l tail2p tail1p dummy2l m2pa m2na dummy1l m1pa m1na m1nb m1pb dummy1r m2nb m2pb dummy2r
+        tail1n tail2n dio_r diooff} \
     axis {dummy2l dummy2r} \
     upright {cap:cin string:lead1 bank:lead1 lane:d2p rl2l rl2p rl1l rl1n rl1p rl1r rl2n rl2r lane:d2n bank:lead2 string:lead2 cap:cref} \
     upright_axis {rl2l rl2r} \
-    long {rinp 0 left m2pa rinn 0 right m2pb rlev 1 left tail1p_1} \
+    long {rinp 0 left m2pa rinn 0 right m2pb rlev 1 left tail1p} \
     tracks {d1n d1p d2p d2n inp inn s1n s1p s2p s2n nd} \
     low {} \
     channel 16]
 set band(xo_comp_stage3) [dict create \
-    row [list {*}[fingers sqdf 8] {*}[fingers tail3p 6] {*}[fingers qf 2] qaf qoff {*}[fingers qp 2] {*}[fingers qn 2] \
-        qap qan qdoff {*}[fingers sqdp 8] {*}[fingers sqdn 8] \
-        dummy3l m3pa m3na m3nb m3pb dummy3r {*}[fingers sqdbn 8] {*}[fingers sqdbp 8] \
-        qdboff qadn qadp {*}[fingers tail3n 6] {*}[fingers sqdbf 8]] \
+    row {sqdf tail3p qf qaf qoff qp qn qap qan qdoff sqdp sqdn
+        dummy3l m3pa m3na m3nb m3pb dummy3r sqdbn sqdbp qdboff qadn qadp tail3n sqdbf} \
     axis {dummy3l dummy3r} \
     upright {cap:cfd cap:cq cap:cqa string:deg3a cap:ccd rl3l rl3p rl3n rl3r cap:ccdb string:deg3b cap:cfdb} \
     upright_axis {rl3l rl3r} \
-    long {rld 0 left qdoff rldb 0 right qdboff rbd 1 left sqdn_1 rbdb 1 right sqdbn_1} \
+    long {rld 0 left qdoff rldb 0 right qdboff rbd 1 left sqdn rbdb 1 right sqdbn} \
     tracks {d3n d3p d2p d2n s3p s3n deg3m qa vd vdb} \
     low {gd above qd below gdb above qdb below qa above2 q below2} \
     channel 19]
 set band(xo_comp_replica) [dict create \
-    row [list enbn enbp repoff {*}[fingers repp 8] {*}[fingers repn 8] {*}[fingers repf 8]] \
-    axis {repp_1 repn_8} \
+    row {enbn enbp repoff repp repn repf} \
+    axis {repp repn} \
     upright {cap:crep} \
     upright_axis {crep crep} \
-    long {rnf2 0 left repp_1 rnf3 0 right repn_8} \
+    long {rnf2 0 left repp rnf3 0 right repn} \
     tracks {trip vrep} \
     low {} \
     channel 9]
@@ -168,13 +166,14 @@ set shared {vdd vss en enb nd nf2 nf3 trip}
 set lane_x -375
 set gap 6
 
+# the bias diode is drawn in two halves, one at each end of the first row
+set halves {dio}
+
 proc spread {list type} {
-    global narrow device
+    global device halves
     foreach {name w l nf drain gate source} $list {
-        if {$nf > 1 && $w / $nf < $narrow} {
-            for {set finger 1} {$finger <= $nf} {incr finger} {
-                set device(${name}_$finger) [list $type [expr {double($w) / $nf}] $l 1 $drain $gate $source]
-            }
+        if {$name in $halves} {
+            foreach side {l r} { set device(${name}_$side) [list $type [expr {$w / 2.0}] $l [expr {$nf / 2}] $drain $gate $source] }
         } else {
             set device($name) [list $type $w $l $nf $drain $gate $source]
         }
@@ -191,7 +190,7 @@ foreach {name generator w l first second} $long { set resistor($name) [list $gen
 # transistor row of mixed types, a bulk rail segment for each run of one type
 # a change of type leaves 2 um more, because the rail's riser sits beside the segment's first device
 proc place_mixed {names} {
-    global device mos ringless
+    global device mos fine ringless narrow
     set x 0
     set top 0
     set bulk {}
@@ -206,16 +205,65 @@ proc place_mixed {names} {
             set start [expr {$x - 2.5}]
             set previous $type
         }
-        set bottom [expr {$w / $nf >= 0.5}]
+        set finger [expr {double($w) / $nf}]
+        set bottom [expr {$finger >= 0.5}]
+        set thin [expr {$nf > 1 && $finger < $narrow}]
         set guard [expr {($bottom || $type ne "sg13_lv_nmos") && $name ne [lindex $ringless 0]}]
-        lassign [place $type $name $x 0 w [expr {$w / $nf}] l $l nf $nf guard $guard \
-            conn_gates 1 topc 1 botc $bottom gbc $bottom viasrc 0 viadrn 0 viagate 100] x1 y1 x2 y2
-        set mos($name) [list $x1 $x2 $w $nf $drain $gate $source $guard]
+        lassign [place $type $name $x 0 w $finger l $l nf $nf guard $guard \
+            conn_gates 1 topc 1 botc $bottom gbc $bottom viasrc 0 viadrn 0 viagate [expr {$thin ? 0 : 100}]] x1 y1 x2 y2
+        if {$thin} {
+            set fine($name) [list $x1 $x2 $w $nf $drain $gate $source $y1 $y2]
+        } else {
+            set mos($name) [list $x1 $x2 $w $nf $drain $gate $source $guard]
+        }
         set top [expr {max($top, $y2)}]
         set x [expr {$x2 + 3}]
     }
     lappend bulk $previous $start [expr {$x - 3}]
     return [list $top $bulk]
+}
+
+proc wire_fine {} {
+    global fine risers
+    foreach name [array names fine] {
+        lassign $fine($name) x1 x2 w nf drain gate source y1 y2
+        lassign [where $name D0] x0 yc
+        set pitch [expr {[lindex [where $name S1] 0] - $x0}]
+        set ydrain [expr {$y2 + 0.3}]
+        set ysource [expr {$y1 + 0.1}]
+        for {set column 0} {$column <= $nf} {incr column} {
+            set xc [expr {$x0 + $column * $pitch}]
+            if {$column % 2} {
+                set yv [expr {$yc - 0.03}]
+                rect via1 [expr {$xc - 0.13}] [expr {$yv - 0.11}] [expr {$xc + 0.13}] [expr {$yv + 0.11}]
+                rect metal2 [expr {$xc - 0.13}] [expr {$ysource - 0.11}] [expr {$xc + 0.13}] [expr {$yv + 0.145}]
+                set last_source $xc
+            } else {
+                rect via1 [expr {$xc - 0.13}] [expr {$yc - 0.11}] [expr {$xc + 0.13}] [expr {$yc + 0.11}]
+                rect metal2 [expr {$xc - 0.13}] [expr {$yc - 0.145}] [expr {$xc + 0.13}] [expr {$ydrain + 0.11}]
+                set last_drain $xc
+            }
+        }
+        rect metal2 [expr {$x1 - 1.2}] [expr {$ydrain - 0.11}] [expr {$last_drain + 0.13}] [expr {$ydrain + 0.11}]
+        rect metal2 [expr {$x0 + $pitch - 0.13}] [expr {$ysource - 0.11}] [expr {$x2 + 1.2}] [expr {$ysource + 0.11}]
+        stack [expr {$x1 - 0.9}] $ydrain 2 3
+        stack [expr {$x2 + 0.9}] $ysource 2 3
+        lappend risers $drain [expr {$x1 - 0.9}] $ydrain 3 $source [expr {$x2 + 0.9}] $ysource 3
+
+        # gate: via1 on the top strap between two drain strips, via2 just above it;
+        # the strap is narrower than the via, so the pad is widened along it
+        lassign [where $name G] xg yg
+        if {$yg < $yc} { set yg [expr {2 * $yc - $yg}] }
+        set xs [expr {$x0 + $pitch}]
+        rect via1 [expr {$xs - 0.13}] [expr {$yg - 0.11}] [expr {$xs + 0.13}] [expr {$yg + 0.11}]
+        rect metal1 [expr {$xs - 0.18}] [expr {$yg - 0.11}] [expr {$xs + 0.18}] [expr {$yg + 0.11}]
+        rect metal2 [expr {$xs - 0.15}] [expr {$yg - 0.135}] [expr {$xs + 0.15}] [expr {$yg + 0.35}]
+        stack $xs [expr {$yg + 0.2}] 2 3
+        lappend risers $gate $xs [expr {$yg + 0.2}] 3
+
+        lassign [where $name B] xb yb
+        rect metal1 [expr {$xb - 0.4}] -1.6 [expr {$xb + 0.4}] $yb
+    }
 }
 
 proc bounds {name} {
@@ -237,9 +285,10 @@ proc clear {x} {
 }
 
 proc draw_band {name} {
-    global band device mos res cap turned risers blocked unit_r unit_c load string bank capacitor \
+    global band device mos fine res cap turned risers blocked unit_r unit_c load string bank capacitor \
         resistor lanes shared lane_x gap track span used placed
     array unset mos
+    array unset fine
     array unset res
     array unset cap
     array unset turned
@@ -386,6 +435,7 @@ proc draw_band {name} {
 
     select top cell
     wire_transistors
+    wire_fine
     wire_bulk $bulk
     wire_upright
     wire_turned
@@ -427,8 +477,9 @@ proc draw_band {name} {
         set risers {}
         set low_top 0
         foreach {riser_net x y level} $all { if {$riser_net eq $net} { lappend risers $net $x $y $level } }
-        foreach device_name [array names mos] {
-            if {$net in [lrange $mos($device_name) 4 6]} {
+        foreach device_name [concat [array names mos] [array names fine]] {
+            set entry [expr {[info exists mos($device_name)] ? $mos($device_name) : $fine($device_name)}]
+            if {$net in [lrange $entry 4 6]} {
                 set low_top [expr {max($low_top, [lindex [bounds $device_name] 3])}]
             }
         }
