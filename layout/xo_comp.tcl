@@ -138,8 +138,9 @@ set band(xo_comp_front) [dict create \
     upright {cap:cin string:lead1 bank:lead1 lane:d2p rl2l rl2p rl1l rl1n rl1p rl1r rl2n rl2r lane:d2n bank:lead2 string:lead2 cap:cref} \
     upright_axis {rl2l rl2r} \
     long {rinp 0 left m2pa rinn 0 right m2pb rlev 1 left tail1p} \
-    tracks {d1n d1p d2p d2n inp inn s1n s1p s2p s2n nd} \
+    tracks {d2p d2n d1n d1p inp inn s1n s1p s2p s2n nd} \
     low {} \
+    flip 1 \
     channel 16]
 set band(xo_comp_stage3) [dict create \
     row {sqdf tail3p qf qaf qoff qp qn qap qan qdoff sqdp sqdn
@@ -150,6 +151,7 @@ set band(xo_comp_stage3) [dict create \
     long {rld 0 left qdoff rldb 0 right qdboff rbd 1 left sqdn rbdb 1 right sqdbn} \
     tracks {d3n d3p d2p d2n s3p s3n deg3m qa vd vdb} \
     low {gd above qd below gdb above qdb below qa above2 q below2} \
+    flip 0 \
     channel 19]
 set band(xo_comp_replica) [dict create \
     row {enbn enbp repoff repp repn repf} \
@@ -159,6 +161,7 @@ set band(xo_comp_replica) [dict create \
     long {rnf2 0 left repp rnf3 0 right repn} \
     tracks {trip vrep} \
     low {} \
+    flip 0 \
     channel 9]
 
 # nets shared between bands run on metal5 lanes left of every band
@@ -458,8 +461,9 @@ proc draw_band {name} {
         }
     }
 
+    set flip [dict get $spec flip]
     foreach {net x direction} $exits {
-        lappend risers $net $x [expr {$direction eq "up" ? $y_top : $y_bottom}] 5
+        lappend risers $net $x [expr {($direction eq "up") != $flip ? $y_top : $y_bottom}] 5
     }
     set nets {}
     foreach {net x y level} $risers { if {$net ni $nets} { lappend nets $net } }
@@ -501,7 +505,8 @@ proc draw_band {name} {
     foreach net $order {
         set placed($name,$net) [list $track($net) [expr {[lindex [lsort -real $span($net)] 0] - $axis}]]
     }
-    return [list $axis $y_bottom $y_top]
+    select top cell
+    return [list $axis $y_bottom $y_top [lindex [box values] 0]]
 }
 
 # the ringless switch shares the well of its neighbour
@@ -512,20 +517,30 @@ proc join_wells {} {
     rect nwell [expr {$ax1 - 0.4}] [expr {min($ay1, $by1)}] [expr {$bx1 + 1}] [expr {max($ay2, $by2)}]
 }
 
+# the first band is turned upside down, so that its long resistors face the next band
+# and the lanes handed to it stay short
 set y 0
 foreach name $bands {
-    lassign [draw_band $name] axis y_bottom y_top
+    lassign [draw_band $name] axis y_bottom y_top x_left
     if {$name eq "xo_comp_replica"} { join_wells }
-    set frame($name) [list $axis [expr {$y - $y_bottom}]]
+    set frame($name) [list $axis $y $y_bottom $y_top $x_left [dict get $band($name) flip]]
     set edge($name) [list $y [expr {$y - $y_bottom + $y_top}]]
     set y [expr {$y - $y_bottom + $y_top + 3}]
 }
 
+proc absolute {name local} {
+    global frame
+    lassign $frame($name) axis y y_bottom y_top x_left flip
+    return [expr {$flip ? $y + $y_top - $local : $y + $local - $y_bottom}]
+}
+
 load xo_comp -silent
 foreach name $bands {
-    lassign $frame($name) axis offset
-    box [snap [expr {-$axis}]]um [snap $offset]um [snap [expr {-$axis}]]um [snap $offset]um
+    lassign $frame($name) axis y y_bottom y_top x_left flip
+    box 0 0 0 0
     getcell $name child 0 0
+    if {$flip} { upsidedown }
+    move to [snap [expr {$x_left - $axis}]]um [snap $y]um
 }
 
 # lanes between the bands
@@ -552,7 +567,7 @@ foreach net {vdd vss en ib vtia q qd qdb} {
         if {[info exists placed($name,$net)]} break
     }
     lassign $placed($name,$net) yt x
-    set yt [expr {$yt + [lindex $frame($name) 1]}]
+    set yt [absolute $name $yt]
     rect metal4 [expr {$x - 0.25}] [expr {$yt - 0.25}] [expr {$x + 0.25}] [expr {$yt + 0.25}]
     box [snap [expr {$x - 0.1}]]um [snap [expr {$yt - 0.1}]]um [snap [expr {$x + 0.1}]]um [snap [expr {$yt + 0.1}]]um
     label $net c metal4
