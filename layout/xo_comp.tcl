@@ -143,8 +143,8 @@ set band(xo_comp_front) [dict create \
     flip 1 \
     channel 16]
 set band(xo_comp_stage3) [dict create \
-    row {sqdf tail3p qf qaf qoff qp qn qap qan qdoff sqdp sqdn
-        dummy3l m3pa m3na m3nb m3pb dummy3r sqdbn sqdbp qdboff qadn qadp tail3n sqdbf} \
+    row {sqdf qf qaf qoff qp qn qap qan qdoff sqdp sqdn tail3p
+        dummy3l m3pa m3na m3nb m3pb dummy3r tail3n sqdbn sqdbp qdboff qadn qadp sqdbf} \
     axis {dummy3l dummy3r} \
     upright {cap:cfd cap:cq cap:cqa string:deg3a cap:ccd rl3l rl3p rl3n rl3r cap:ccdb string:deg3b cap:cfdb} \
     upright_axis {rl3l rl3r} \

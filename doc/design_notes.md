@@ -92,17 +92,51 @@ Each entry is a failure met while building the core, with its cause and the fix.
 
 ## Comparator layout
 
-The comparator is drawn by its own Magic script on the procedures that the TIA script uses. The input pairs are split in halves and placed as dummy, p, n, n, p, dummy; each pair's rppd loads stand side by side between dummies; the lead and degeneration strings and the lead capacitor banks are rows of the TIA's Rf and Cf units with a dummy at each end.
+The comparator is drawn by its own Magic script on the procedures that the TIA script uses. It is built of three bands stacked in signal order, each drawn as its own cell with its own routing channel and placed so that the p and n halves mirror each other about one vertical axis:
+
+| band | contents |
+|---|---|
+| front (turned upside down) | input coupling capacitors and their rhigh bias, bias diode in two halves, stages 1 and 2 with their tails, loads, lead strings and lead banks |
+| stage 3 | third stage with its degeneration string, output inverters with their coupling capacitors, gate bias and footers, the clock path |
+| replica | trip replica with its capacitor, footer filters, enable inverter |
+
+The input pairs are nested and common-centroid about the axis (dummy, stage-2 p and n halves, dummy, stage-1 p, n, n, p, dummy, stage-2 n and p halves, dummy), the third pair sits between its own dummies, and the rppd loads of each stage stand side by side between dummies above their pair. The lead and degeneration strings and the lead banks are rows of the TIA's Rf and Cf units with a dummy at each end. The degeneration string is drawn in two halves of six units on either side of its loads, joined on a channel track.
+
+Every net that stays in one band runs on that band's metal4 channel, with a track only as long as its terminals. The output inverters' gates and the clock path's internal node run on their own tracks just above the transistor row, the output nets and q just below it, so that neither reaches the channel and the gate and drain tracks of one inverter do not run side by side. The stage-2 outputs pass to the third stage on two metal5 lanes beside the loads. The nets shared by the bands (supplies, en, enb, nd, nf2, nf3 and trip) run on metal5 lanes at the left edge. Narrow multi-finger devices (fingers under 2 um) are drawn whole: their drains leave upwards on metal2 strips to a bar above the device, their sources downwards to a bar below it, and the gate through a via1 and via2 stack on its top strap.
+
+Wiring capacitance per net, summed from the extracted netlist (signoff's netlist of xo_comp, every capacitor to any net), against the first drawing:
+
+| net | first drawing (fF) | this drawing (fF) | target (fF) |
+|---|---|---|---|
+| qd, qdb | 207, 209 | 12.9, 13.3 | at most 30 |
+| output inverter gates (xsqd_g, xsqdb_g) | 151, 154 | 19.7, 20.3 | at most 20 |
+| d1n, d1p | 37.0, 36.1 | 18.1, 17.0 | at most 20 |
+| d2p, d2n | 46.0, 45.3 | 24.2, 25.9 | at most 20 |
+| d3n, d3p | 76.3, 89.8 | 17.6, 18.0 | at most 20 |
+| s1p, s1n | 137, 131 | 72.5, 78.4 | as small as the lead banks allow |
+| s2p, s2n | 141, 142 | 72.9, 78.5 | as small as the lead banks allow |
+| s3p, s3n | 68.5, 65.5 | 24.8, 20.0 | |
+| inp, inn | 79.4, 80.7 | 39.1, 33.3 | |
+| qa, q | 50.2, 38.7 | under 10 | |
+| vq, vqa | 34.9, 24.5 | 21.9, 15.1 | |
+| footer nodes (xsqd_v, xsqdb_v) | 101, 102 | 36.9, 26.1 | |
+
+Every p/n pair with a target is within 10% of its partner. The MIM bottom plate alone puts 4.7 fF on its net (2.5 fF on the top plate), so each output inverter gate carries one bottom plate of its coupling capacitor and each lead bank eight on s1n and s2n. The stage-2 outputs miss their target by about 5 fF: each crosses the front band's channel and the third band's resistor rows on its way to the third pair. The three pairs of floating nets of 12 to 50 fF in the netlist are the nSD marks over the rhigh bodies.
 
 | failure | cause | fix |
 |---|---|---|
 | LVS refused the comparator netlist. | The wiring estimates were ideal capacitors. | Removed; the extracted comparator carries its own wiring. |
 | Via1 width errors at every resistor end once the cells were kept apart in the GDS. | The stacks on the resistor heads put a second via1 over the heads' own via1, and Magic cut the two apart. | The stacks on resistor heads start at metal2, with a metal2 pad for its minimum area. |
-| Drain and source metal2 bars 0.04 um apart on the mirrors, replicas and inverters. | Their fingers are 0.5 or 1 um wide, too narrow for two bars over the diffusion. | Devices with fingers under 2 um are drawn as single-finger devices in parallel; LVS merges them. |
+| Drain and source metal2 bars 0.04 um apart on the mirrors, replicas and inverters. | Their fingers are 0.5 or 1 um wide, too narrow for two bars over the diffusion. | First drawn as single-finger devices in parallel. These cost a gate stub, a drain riser and a guard ring per finger, so the narrow devices are now drawn whole, with the drain bar above and the source bar below the device. |
 | Metal1 and metal2 spacing errors on the 0.3 um switches. | A via on drain or source sits 0.155 um from the gate contacts above and below. | The bottom gate contact is left out and the vias sit 0.1 um lower. The NMOS switches have no guard ring, because its pSD then came within 0.3 um of the gate. |
-| pSD.i on the replica's 0.3 um PMOS switch (repoff). | Without the bottom gate contact the n-tap ring sits 0.07 um from the gate end and cuts the pSD back. | Open. |
+| pSD.i on the replica's 0.3 um PMOS switch (repoff). | Without the bottom gate contact the n-tap ring sits 0.07 um from the gate end and cuts the pSD back. | repoff has no ring of its own; an nwell drawn over the gap joins its well to that of the replica PMOS beside it, whose ring ties it. |
+| pSD.i and pSD.j on every narrow multi-finger device when first drawn whole. | Their bottom gate contacts were left out, with the same effect as on repoff. | Gate contacts at both ends. The generator's gate vias are left out instead, because their metal2 strap would short the drain and source strips. |
+| V1.c1 on the gate via of every narrow multi-finger device. | Without the generator's gate vias the gate strap is 0.16 um high, narrower than the via, so no side of the via had 0.05 um of metal1. | The via's metal1 pad is widened to 0.36 um along the strap. |
+| Every narrow NMOS with eight fingers came out with 0.3 um fingers. | Tcl divided the integer width by the finger count (4 / 8 = 0) and the generator took its minimum. | The finger width is computed in floating point. |
+| vdd and vss shorted once NMOS and PMOS devices shared a row. | The rail riser of an NMOS run sits 0.5 um inside the run, on top of the source stack of a PMOS just before it. | 2 um more space at every change of device type. |
 | Every lead string was shorted to vss. | The metal1 straps between unit heads crossed the substrate guard ring of every rppd unit. | Straps on metal2. |
-| On the extracted comparator comp_tran reads a clock duty of 60.5% at tt (58.8% at ss_cold, 65.3% at ss_hot), a gain at fs of 17 to 29 and a delay of 2.6 to 4.7 ns, against 49.7 to 50.1% on the schematic. With it in the core, kloop reads k of 3.9 and t90 of 2.82 ms at tt, and c0_loop -32.3 dB. | Not traced yet. The cell is 1.1 mm wide, so the stage outputs and the shared trip and footer nets run long metal4 tracks. | Open. A shorter row (folded transistor row, narrow devices with their own wiring instead of single-finger copies) comes first. |
+| On the first drawing comp_tran read a clock duty of 56.6 to 65.3% over the corners (60.5% at tt), a gain at fs of 17 to 29 and a delay of 2.6 to 4.7 ns, against 49.7 to 50.1% on the schematic. With it in the core, kloop read k of 3.89 and t90 of 2.82 ms at tt. | The cell was one row 1.1 mm wide, and every net ran a metal4 track from its leftmost to its rightmost terminal, so the high-impedance stage outputs carried 36 to 209 fF. The extracted netlist without its wiring capacitors gives 49.9% and a gain of 45.9 at tt, so the devices are not the cause. | Three bands by signal flow with local tracks, as above. |
+| With qd and qdb cut to 22 fF the duty still read 56.3% at tt. | The clock path's first inverter output (qa, a 0.5 um NMOS on a footer) ran 170 um across the footers and tails and carried 40 fF, which skews its rise against its fall. The same netlist without the capacitors of qa, q, vqa and vq gives 49.7%, without those of the output inverters 56.1%. | The clock path sits beside the output inverter, and qa and q run on their own tracks outside the channel (under 10 fF each). |
 
 ## Measurement
 
