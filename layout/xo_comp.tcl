@@ -119,17 +119,18 @@ set capacitors {
     cq 10 10 vq vss
 }
 
-# floorplan: three bands stacked by signal flow, each mirror-symmetric about x = 0
-# rows run left to right; axis names the first and last device or unit of the centre group
-# long resistors: name, row under the band, side, device that the inner end aims at
-# low nets run on their own metal4 track just above or below their devices, outside the channel;
-# each inverter's gate and drain tracks lie on opposite sides of the row to keep the miller coupling small,
-# and the clock path's tracks lie one step further out
 proc fingers {name count} {
     set out {}
     for {set index 1} {$index <= $count} {incr index} { lappend out ${name}_$index }
     return $out
 }
+
+# floorplan: three bands stacked by signal flow, each mirror-symmetric about x = 0
+# row and upright list devices and units left to right; axis and upright_axis name the ends of the centre group
+# long: resistor, row under the band, side, device that its inner end aims at
+# low: nets on their own metal4 track just above or below their devices, outside the channel; each
+# inverter's gate and drain tracks lie on opposite sides of the row to keep the miller coupling small,
+# and the clock path's tracks lie one step further out
 set bands {xo_comp_front xo_comp_stage3 xo_comp_replica}
 set band(xo_comp_front) [dict create \
     row {dio_l tail2p tail1p dummy2l m2pa m2na dummy1l m1pa m1na m1nb m1pb dummy1r m2nb m2pb dummy2r
@@ -167,12 +168,12 @@ set band(xo_comp_replica) [dict create \
 # nets shared between bands run on metal5 lanes left of every band
 set shared {vdd vss en enb nd nf2 nf3 trip}
 set lane_x -375
-set gap 6
+set lane_gap 6
 
 # the bias diode is drawn in two halves, one at each end of the first row
 set halves {dio}
 
-proc spread {list type} {
+proc enter {list type} {
     global device halves
     foreach {name w l nf drain gate source} $list {
         if {$name in $halves} {
@@ -182,8 +183,8 @@ proc spread {list type} {
         }
     }
 }
-spread $nmos sg13_lv_nmos
-spread $pmos sg13_lv_pmos
+enter $nmos sg13_lv_nmos
+enter $pmos sg13_lv_pmos
 foreach {name generator w l first second} $loads { set load($name) [list $generator $w $l $first $second] }
 foreach {name count first last} $strings { set string($name) [list $count $first $last] }
 foreach {name count top bottom} $banks { set bank($name) [list $count $top $bottom] }
@@ -226,6 +227,7 @@ proc place_mixed {names} {
     return [list $top $bulk]
 }
 
+# narrow multi-finger devices
 proc wire_fine {} {
     global fine risers
     foreach name [array names fine] {
@@ -287,9 +289,10 @@ proc clear {x} {
     return 1
 }
 
+# one band in a cell of its own, drawn with its axis at the centre group
 proc draw_band {name} {
     global band device mos fine res cap turned risers blocked unit_r unit_c load string bank capacitor \
-        resistor lanes shared lane_x gap track span used placed
+        resistor lanes shared lane_x lane_gap track span used placed
     array unset mos
     array unset fine
     array unset res
@@ -359,7 +362,7 @@ proc draw_band {name} {
             }
             lane {
                 lappend own_lanes $item_name [expr {$x + 2.5}]
-                set x [expr {$x + $gap}]
+                set x [expr {$x + $lane_gap}]
             }
         }
     }

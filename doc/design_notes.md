@@ -108,20 +108,20 @@ Wiring capacitance per net, summed from the extracted netlist (signoff's netlist
 
 | net | first drawing (fF) | this drawing (fF) | target (fF) |
 |---|---|---|---|
-| qd, qdb | 207, 209 | 12.9, 13.3 | at most 30 |
-| output inverter gates (xsqd_g, xsqdb_g) | 151, 154 | 19.7, 20.3 | at most 20 |
+| qd, qdb | 207, 209 | 12.8, 13.3 | at most 30 |
+| output inverter gates (xsqd_g, xsqdb_g) | 151, 154 | 19.9, 21.3 | at most 20 |
 | d1n, d1p | 37.0, 36.1 | 18.1, 17.0 | at most 20 |
-| d2p, d2n | 46.0, 45.3 | 24.2, 25.9 | at most 20 |
-| d3n, d3p | 76.3, 89.8 | 17.6, 18.0 | at most 20 |
+| d2p, d2n | 46.0, 45.3 | 24.1, 25.8 | at most 20 |
+| d3n, d3p | 76.3, 89.8 | 17.6, 18.2 | at most 20 |
 | s1p, s1n | 137, 131 | 72.5, 78.4 | as small as the lead banks allow |
 | s2p, s2n | 141, 142 | 72.9, 78.5 | as small as the lead banks allow |
-| s3p, s3n | 68.5, 65.5 | 24.8, 20.0 | |
+| s3p, s3n | 68.5, 65.5 | 20.1, 20.1 | |
 | inp, inn | 79.4, 80.7 | 39.1, 33.3 | |
-| qa, q | 50.2, 38.7 | under 10 | |
-| vq, vqa | 34.9, 24.5 | 21.9, 15.1 | |
-| footer nodes (xsqd_v, xsqdb_v) | 101, 102 | 36.9, 26.1 | |
+| qa, q | 50.2, 38.7 | 7.1, 5.6 | |
+| vq, vqa | 34.9, 24.5 | 21.6, 15.1 | |
+| footer nodes (xsqd_v, xsqdb_v) | 101, 102 | 35.4, 25.1 | |
 
-Every p/n pair with a target is within 10% of its partner. The MIM bottom plate alone puts 4.7 fF on its net (2.5 fF on the top plate), so each output inverter gate carries one bottom plate of its coupling capacitor and each lead bank eight on s1n and s2n. The stage-2 outputs miss their target by about 5 fF: each crosses the front band's channel and the third band's resistor rows on its way to the third pair. The three pairs of floating nets of 12 to 50 fF in the netlist are the nSD marks over the rhigh bodies.
+The pairs of the signal path are within 10% of each other. Three pairs are not, for reasons the layout cannot remove. The MIM bottom plate alone puts 4.7 fF on its net and the top plate 2.5 fF, and the schematic gives inp the bottom plate of cin but inn the top plate of cref (inp 39.1 against inn 33.3 fF, both next to 1 pF). The footer of qd shares its side of the row with the clock path, so its node runs 10 fF longer than that of qdb, next to 0.6 pF of bypass capacitor. Each output inverter gate carries one bottom plate of its coupling capacitor, and the gate of qdb ends 1.3 fF over its target. The stage-2 outputs miss their target by about 5 fF, because each crosses the front band's resistor rows and the third band's resistor rows and row on its way to the third pair. The three pairs of floating nets of 12 to 50 fF in the netlist are the nSD marks over the rhigh bodies.
 
 | failure | cause | fix |
 |---|---|---|
