@@ -48,7 +48,7 @@ The loop runs at a steady crystal current of 125 uA peak at tt (87 to 187 uA ove
 
 ## Results at tt
 
-All figures below are from `signoff run signoff/figxtal.toml` (the sign-off run that doc/results.md is written from) at tt, 1.2 V and 27 C. The TIA is simulated as its extracted layout; the other blocks, the comparator included, were schematics with estimated wire loads in that run. The whole-core benches now read the extracted comparator as well. doc/results.md gives min, typ and max over the corners and mismatch samples of every row, and signoff/pending lists each row that is still open, with its reason.
+All figures below are from `signoff run signoff/figxtal.toml` (the sign-off run that doc/results.md is written from) at tt, 1.2 V and 27 C. The TIA is simulated as its extracted layout; the other blocks, the comparator included, were schematics with estimated wire loads in that run. The comparator is drawn now, and the whole-core benches read its extracted layout (section Drawn comparator below). doc/results.md gives min, typ and max over the corners and mismatch samples of every row, and signoff/pending lists each row that is still open, with its reason.
 
 | figure | value | limit | bench |
 |---|---|---|---|
@@ -76,6 +76,22 @@ All figures below are from `signoff run signoff/figxtal.toml` (the sign-off run 
 | phase-noise estimate at 1 kHz | -59.9 dBc/Hz | stretch: at most -120 | phase_noise |
 
 The phase-noise estimate is far from its stretch row, because the noise of the driver's and the comparator's bias paths reaches the loop at fs; it is an estimate from .noise through Leeson's formula, as ngspice has no periodic noise analysis.
+
+### Drawn comparator
+
+The comparator layout (doc/xo_comp_layout.png, and the section Comparator layout of the design notes) has no DRC errors and matches its schematic in `signoff run signoff/xo_comp.toml`, which also meets comp_duty at every corner. That run ends in SIGNOFF FAIL only because signoff/pending still lists comp_duty, under which nothing fails now. The figures below come from that run, from `signoff sim signoff/xo_comp.toml comp_tran --corner tt -j 1` and from `signoff sim signoff/figxtal.toml c0_loop kloop --corner tt,ss_hot,ff_cold,ss_cold --samples 0 -j 2`, with the TIA and the comparator extracted, beside the same benches on the schematic comparator.
+
+| figure | extracted comparator | schematic comparator | limit |
+|---|---|---|---|
+| comp_tran gain at fs, tt | 42.1 | 45.7 | |
+| comp_tran delay, tt | -3.76 ns | -4.74 ns | |
+| comp_tran clock duty, tt | 50.0% | 49.9% | 45 to 55% |
+| comp_tran clock duty over the four corners | 50.0 to 50.3% | 49.7 to 50.1% | 45 to 55% |
+| c0_loop worst crossing, tt, ss_cold, ss_hot, ff_cold | -15.5, -14.1, -21.5, -10.1 dB | -12.9, -9.4, -18.7, -7.2 dB | at most -6 dB |
+| kloop k, tt, ss_cold, ss_hot, ff_cold | 9.4, 22.7, 7.2, 13.4 | 10.3, 25.2, 7.9, 14.5 | at least 5 |
+| kloop t90, tt, ss_cold, ss_hot, ff_cold | 1.68, 1.23, 1.31, 2.23 ms | about 1.5 ms at tt | at most 2.7 ms |
+
+The other whole-core benches were not run on the drawn comparator.
 
 ## Benches
 
@@ -125,5 +141,5 @@ The project needs ngspice, the IHP SG13G2 kit under $PDK_ROOT, Magic (for the la
 | doc/results.md | min, typ and max of every row over the corners, generated |
 | doc/crossings.md | the crossings run, generated |
 | doc/xo_tia_layout.png | the TIA layout, drawn by layout/plot.py from the script's GDS |
-| doc/xo_comp_layout.png | the comparator layout, drawn the same way |
+| doc/xo_comp_layout.png | the comparator layout, drawn the same way from layout/xo_comp.tcl |
 | signoff/pending | every open row, cell and fault, with its reason |
