@@ -121,7 +121,7 @@ Wiring capacitance per net, summed from the extracted netlist (signoff's netlist
 | vq, vqa | 34.9, 24.5 | 21.6, 15.1 | |
 | footer nodes (xsqd_v, xsqdb_v) | 101, 102 | 35.4, 25.1 | |
 
-The pairs of the signal path are within 10% of each other. Three pairs are not, for reasons the layout cannot remove. The MIM bottom plate alone puts 4.7 fF on its net and the top plate 2.5 fF, and the schematic gives inp the bottom plate of cin but inn the top plate of cref (inp 39.1 against inn 33.3 fF, both next to 1 pF). The footer of qd shares its side of the row with the clock path, so its node runs 10 fF longer than that of qdb, next to 0.6 pF of bypass capacitor. Each output inverter gate carries one bottom plate of its coupling capacitor, and the gate of qdb ends 1.3 fF over its target. The stage-2 outputs miss their target by about 5 fF, because each crosses the front band's resistor rows and the third band's resistor rows and row on its way to the third pair. The three pairs of floating nets of 12 to 50 fF in the netlist are the nSD marks over the rhigh bodies.
+The pairs of the signal path are within 10% of each other. Three pairs are not, for reasons the layout cannot remove. The MIM bottom plate alone puts 4.7 fF on its net and the top plate 2.5 fF, and the schematic gives inp the bottom plate of cin but inn the top plate of cref (inp 39.1 against inn 33.3 fF, both next to 1 pF). The footer of qd shares its side of the row with the clock path, so its node runs 10 fF longer than that of qdb, next to 0.6 pF of bypass capacitor. Each output inverter gate carries one bottom plate of its coupling capacitor, and the gate of qdb ends 1.3 fF over its target. The stage-2 outputs miss their target by about 5 fF, because each lane passes both bands' resistor rows and the third band's transistor row on its way to the third pair. The three pairs of floating nets of 12 to 50 fF in the netlist are the nSD marks over the rhigh bodies.
 
 | failure | cause | fix |
 |---|---|---|
@@ -135,7 +135,7 @@ The pairs of the signal path are within 10% of each other. Three pairs are not, 
 | Every narrow NMOS with eight fingers came out with 0.3 um fingers. | Tcl divided the integer width by the finger count (4 / 8 = 0) and the generator took its minimum. | The finger width is computed in floating point. |
 | vdd and vss shorted once NMOS and PMOS devices shared a row. | The rail riser of an NMOS run sits 0.5 um inside the run, on top of the source stack of a PMOS just before it. | 2 um more space at every change of device type. |
 | Every lead string was shorted to vss. | The metal1 straps between unit heads crossed the substrate guard ring of every rppd unit. | Straps on metal2. |
-| On the first drawing comp_tran read a clock duty of 56.6 to 65.3% over the corners (60.5% at tt), a gain at fs of 17 to 29 and a delay of 2.6 to 4.7 ns, against 49.7 to 50.1% on the schematic. With it in the core, kloop read k of 3.89 and t90 of 2.82 ms at tt. | The cell was one row 1.1 mm wide, and every net ran a metal4 track from its leftmost to its rightmost terminal, so the high-impedance stage outputs carried 36 to 209 fF. The extracted netlist without its wiring capacitors gives 49.9% and a gain of 45.9 at tt, so the devices are not the cause. | Three bands by signal flow with local tracks, as above. |
+| On the first drawing comp_tran read a clock duty of 56.6 to 65.3% over the corners (60.5% at tt), a gain at fs of 17 to 29 and a delay of 2.6 to 4.7 ns, against 49.7 to 50.1% on the schematic. With it in the core, kloop read k of 3.89 and t90 of 2.82 ms at tt. | The cell was one row 1.1 mm wide, and every net ran a metal4 track from its leftmost to its rightmost terminal, so the high-impedance stage outputs carried 36 to 209 fF. The extracted netlist without its wiring capacitors gives 49.9% and a gain of 45.9 at tt, so the devices are not the cause. | Three bands by signal flow with local tracks, as above, and the clock path fix below. comp_tran now reads 50.0 to 50.3% over the corners, a gain of 42.1 and a delay of -3.76 ns at tt. With it in the core, kloop reads k of 9.4 and t90 of 1.68 ms at tt (7.2 to 22.7 and 1.23 to 2.23 ms over the corners), and c0_loop -10.1 to -21.5 dB. |
 | With qd and qdb cut to 22 fF the duty still read 56.3% at tt. | The clock path's first inverter output (qa, a 0.5 um NMOS on a footer) ran 170 um across the footers and tails and carried 40 fF, which skews its rise against its fall. The same netlist without the capacitors of qa, q, vqa and vq gives 49.7%, without those of the output inverters 56.1%. | The clock path sits beside the output inverter, and qa and q run on their own tracks outside the channel (under 10 fF each). |
 
 ## Measurement
