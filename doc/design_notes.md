@@ -100,7 +100,7 @@ The comparator is drawn by its own Magic script on the procedures that the TIA s
 | stage 3 | third stage with its degeneration string, output inverters with their coupling capacitors, gate bias and footers, the clock path |
 | replica | trip replica with its capacitor, footer filters, enable inverter |
 
-The input pairs are nested and common-centroid about the axis (dummy, stage-2 p and n halves, dummy, stage-1 p, n, n, p, dummy, stage-2 n and p halves, dummy), the third pair sits between its own dummies, and the rppd loads of each stage stand side by side between dummies above their pair. The lead and degeneration strings and the lead banks are rows of the TIA's Rf and Cf units with a dummy at each end. The degeneration string is drawn in two halves of six units on either side of its loads, joined on a channel track.
+The input pairs are nested and common-centroid about the axis (dummy, stage-2 p and n halves, dummy, stage-1 p, n, n, p, dummy, stage-2 n and p halves, dummy), the third pair sits between its own dummies, and the rppd loads of each stage stand side by side between dummies above their pair. The lead and degeneration strings and the lead banks are rows of the TIA's Rf and Cf units with a dummy at each end. The degeneration string is drawn in two halves of six units on either side of its loads, joined on a channel track. The clock path stands on the qd side only, and the dummy gates that load qdb stand at the mirrored place.
 
 Every net that stays in one band runs on that band's metal4 channel, with a track only as long as its terminals. The output inverters' gates and the clock path's internal node run on their own tracks just above the transistor row, the output nets and q just below it, so that neither reaches the channel and the gate and drain tracks of one inverter do not run side by side. The stage-2 outputs pass to the third stage on two metal5 lanes beside the loads. The nets shared by the bands (supplies, en, enb, nd, nf2, nf3 and trip) run on metal5 lanes at the left edge. Narrow multi-finger devices (fingers under 2 um) are drawn whole: their drains leave upwards on metal2 strips to a bar above the device, their sources downwards to a bar below it, and the gate through a via1 and via2 stack on its top strap.
 
