@@ -37,7 +37,7 @@ def run_point(point):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_for(vdd, temp))
     with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=1800)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
     if done.returncode:
         raise xomeas.MeasureError(f"ngspice failed at {vdd} V, {temp} C; see {folder / 'run.log'}")
     measured = subprocess.run([sys.executable, str(ROOT / "benches/pulling.py")], capture_output=True, text=True,

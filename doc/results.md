@@ -9,37 +9,39 @@ schematic while any of its blocks is a schematic, although the drawn blocks in i
 
 | row | unit | min | typ | max | runs | view |
 |---|---|---|---|---|---|---|
-| pulling | ppm | 0.1776 | 0.1776 | 4.717 | 4 | schematic |
-| pulling_spread | ppm | 2.771 | 2.771 | 2.771 | 1 | schematic |
-| tia_phase_margin | deg | 57.81 | 58.18 | 58.56 | 4 | schematic |
-| duty | % | 49.59 | 49.59 | 49.92 | 4 | schematic |
-| duty_mismatch | % | 48.09 |  | 51.43 | 20 | schematic |
-| drive_level | uW | 0.02522 | 0.04849 | 0.09972 | 4 | schematic |
-| supply_power | uW | 605.5 | 605.5 | 605.5 | 1 | schematic |
+| pulling | ppm | 0.9979 | 0.9979 | 4.223 | 4 | schematic |
+| tia_phase_margin | deg | 57.48 | 57.69 | 58.47 | 4 | schematic |
+| duty | % | 49.43 | 49.54 | 50.07 | 4 | schematic |
+| duty_mismatch | % | 48.78 |  | 50.08 | 20 | schematic |
+| drive_level | uW | 0.02331 | 0.04374 | 0.08831 | 4 | schematic |
+| supply_power | uW | 568 | 568 | 568 | 1 | schematic |
 | oscillates_tt | MHz | 16.06 | 16.06 | 16.06 | 1 | schematic |
 | oscillates | MHz | 16.06 | 16.06 | 16.06 | 4 | schematic |
-| sustains_tt | % | 4.13 | 4.13 | 4.13 | 1 | schematic |
-| sustains | % | 3.617 | 4.13 | 4.74 | 4 | schematic |
-| driver_phase_margin | deg | 67.26 | 70.27 | 72.28 | 4 | schematic |
-| pulling_stretch | ppm | 0.1776 | 0.1776 | 4.717 | 4 | schematic |
-| phase_noise_1k | dBc/Hz | -64.09 | -59.86 | -19.8 | 4 | schematic |
+| sustains_tt | % | 3.341 | 3.341 | 3.341 | 1 | schematic |
+| sustains | % | 3.146 | 3.341 | 4.617 | 4 | schematic |
+| driver_phase_margin | deg | 67.3 | 70.3 | 72.3 | 4 | schematic |
+| powerup | us | 3.774 | 4.791 | 7.305 | 4 | schematic |
+| pulling_stretch | ppm | 0.9979 | 0.9979 | 4.223 | 4 | schematic |
+| phase_noise_1k | dBc/Hz | -64.75 | -61.52 | -58.31 | 4 | schematic |
 | crystal_q | % | 0.01833 | 0.01833 | 0.01833 | 4 | configured |
-| c0_loop | dB | -12.45 | -12.45 | 18.87 | 4 | schematic |
-| phi_agreement | deg | 0.1262 | 0.1262 | 1.156 | 4 | schematic |
-| start_gain |  | 20.77 | 20.77 | 2932 | 4 | schematic |
-| start_gain_mismatch |  | 15.89 |  | 24.26 | 20 | schematic |
-| tia_headroom | V | 0.212 | 0.3942 | 0.5237 | 4 | schematic |
-| tia_floor | V | 0.2416 | 0.2819 | 0.3549 | 4 | schematic |
-| tia_symmetry | % | 0.3444 | 0.527 | 1.133 | 4 | schematic |
+| c0_loop | dB | -18.69 | -12.86 | -7.16 | 4 | schematic |
+| phi_agreement | deg | 0.004885 | 0.3407 | 1.564 | 4 | schematic |
+| start_gain |  | 7.914 | 10.27 | 25.2 | 4 | schematic |
+| start_gain_mismatch |  | 8.824 |  | 11.33 | 20 | schematic |
+| start_time | ms | 1.224 | 1.635 | 2.192 | 4 | schematic |
+| tia_headroom | V | 0.2123 | 0.3975 | 0.5277 | 4 | schematic |
+| tia_floor | V | 0.2508 | 0.2879 | 0.3556 | 4 | schematic |
+| tia_symmetry | % | 0.5964 | 0.7707 | 0.8744 | 4 | schematic |
+| powerup_spurious | % | 0.3534 | 0.6363 | 3.125 | 4 | schematic |
 
 ## xo_tia
 
 | row | unit | min | typ | max | runs | view |
 |---|---|---|---|---|---|---|
-| tia_phase_margin | deg | 57.81 | 58.18 | 58.56 | 4 | layout |
+| tia_phase_margin | deg | 57.48 | 57.69 | 58.47 | 4 | layout |
 
 ## xo_comp
 
 | row | unit | min | typ | max | runs | view |
 |---|---|---|---|---|---|---|
-| comp_duty | % | 49.72 | 49.72 | 50.17 | 4 | schematic |
+| comp_duty | % | 50.03 | 50.03 | 50.26 | 4 | layout |
