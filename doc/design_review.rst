@@ -42,7 +42,7 @@ The plan was reviewed before design by reading it against the specification, wor
      - major
      - Budget kept as signed lines; a lead of the TIA's unit devices in the comparator cancels the sum at tt.
      - pulling, row pulling
-     - With the comparator as a schematic: +1.00 ppm at tt, -4.22, -3.52 and +2.09 ppm at ss_cold, ss_hot and ff_cold (met). With it drawn and extracted: -1.35 ppm at tt and -7.51 ppm at ss_hot (missed, listed); the wiring of its stage outputs costs about 6 degrees, and the next lead unit is described in the design notes.
+     - With the comparator as a schematic: +1.00 ppm at tt, -4.22, -3.52 and +2.09 ppm at ss_cold, ss_hot and ff_cold (met). With it drawn and extracted: -1.35 ppm at tt, -7.21 and -7.51 ppm at ss_cold and ss_hot and +0.78 ppm at ff_cold (missed, listed); the wiring of its stage outputs costs about 6 degrees, and the next lead unit is described in the design notes.
    * - R6
      - Rdrv and Rin from .ac are not the large-signal values.
      - major

@@ -53,7 +53,7 @@ The figures below are from a whole `signoff run signoff/figxtal.toml -j 6 --out 
 | figure | value | limit | bench |
 |---|---|---|---|
 | pulling, signed | -1.35 ppm (phi -3.37 deg, Rtot 78.8 ohm) | magnitude at most 5 ppm | pulling |
-| pulling at ss_hot | -7.51 ppm (missed; the runs at ss_cold and ff_cold ran out of their 30 minutes in that run) | at most 5 ppm | pulling |
+| pulling over the four corners | -7.21 (ss_cold) to +0.78 ppm (ff_cold), -7.51 ppm at ss_hot (missed), from the CI run of the sign-off | at most 5 ppm | pulling |
 | pulling over the four corners, comparator as a schematic | -4.22 to +2.09 ppm (a whole run of the same circuit before the comparator was drawn) | at most 5 ppm | pulling |
 | pulling spread over 1.08 to 1.32 V and -40 to 85 C, comparator as a schematic | 4.06 ppm (-0.25 to +3.81), from `signoff sim signoff/figxtal.toml pulling_spread --corner tt` | at most 2 ppm | pulling_spread |
 | signed lines at fs: comparator with lead, driver, crystal with loop reactance, TIA | +26.0, -6.0, -17.2, -6.2 deg | sum equals phi | pulling |
