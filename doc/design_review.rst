@@ -42,7 +42,7 @@ The plan was reviewed before design by reading it against the specification, wor
      - major
      - Budget kept as signed lines; a lead of the TIA's unit devices in the comparator cancels the sum at tt.
      - pulling, row pulling
-     - With the comparator as a schematic: +1.00 ppm at tt, -4.22, -3.52 and +2.09 ppm at ss_cold, ss_hot and ff_cold (met). With it drawn and extracted: -1.35 ppm at tt, -7.21 and -7.51 ppm at ss_cold and ss_hot and +0.78 ppm at ff_cold (missed, listed); the wiring of its stage outputs costs about 6 degrees, and the next lead unit is described in the design notes.
+     - With the comparator as a schematic: +1.00 ppm at tt, -4.22, -3.52 and +2.09 ppm at ss_cold, ss_hot and ff_cold (met). With it drawn and extracted: -1.35 ppm at tt, -7.21 and -7.51 ppm at ss_cold and ss_hot and +0.78 ppm at ff_cold (missed); the wiring of its stage outputs costs about 6 degrees, and the next lead unit is described in the design notes. The sign-off reads the comparator's schematic in the whole-core benches for now (listed as xo_comp_in_core).
    * - R6
      - Rdrv and Rin from .ac are not the large-signal values.
      - major
@@ -60,7 +60,7 @@ The plan was reviewed before design by reading it against the specification, wor
      - major
      - Signed pulling, spread as largest minus smallest.
      - pulling_spread, unit tests of the spread
-     - 4.06 ppm at tt (-0.25 to +3.81 ppm over the nine points) with the revised comparator as a schematic, 2.77 ppm before it, against 2 ppm. Listed after four recorded attempts.
+     - 3.50 ppm at tt (-2.51 to +0.99 ppm over the nine points) with the comparator drawn and extracted, 4.06 ppm on its schematic and 2.77 ppm before its revision, against 2 ppm. Listed after four recorded attempts.
    * - R9
      - Self-biased inverters trip in weak inversion at ss_cold.
      - major
