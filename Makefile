@@ -13,12 +13,18 @@ deps:
 build: layout
 	for config in signoff/*.toml; do signoff validate $$config || exit 1; done
 
-layout: $(LAYOUTS:%=build/layout/%.gds)
+layout: $(LAYOUTS:%=build/layout/%.gds) $(LAYOUTS:%=build/layout/%.spice)
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/mark_resistors.py
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	$(PYTHON) layout/mark_resistors.py $@
+
+# the whole-core benches read the extraction with its fingers merged and
+# its floating conductors taken out
+build/layout/%.spice: build/layout/%.gds tools/reduce_extraction.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) tools/reduce_extraction.py build/extracted/$*.spice $@
 
 test: deps
 	$(PYTHON) -m pytest -q tests
