@@ -60,6 +60,17 @@ proc place_row {type list x} {
     return [list $x $top]
 }
 
+# drain bar from the left edge to the last drain column, source bar from the first
+# source column to the right edge, each with a riser to metal3 beyond the device
+proc bars {x1 x2 first_source last_drain ydrain ysource drain source} {
+    global risers
+    rect metal2 [expr {$x1 - 1.2}] [expr {$ydrain - 0.11}] [expr {$last_drain + 0.15}] [expr {$ydrain + 0.11}]
+    rect metal2 [expr {$first_source - 0.15}] [expr {$ysource - 0.11}] [expr {$x2 + 1.2}] [expr {$ysource + 0.11}]
+    stack [expr {$x1 - 0.9}] $ydrain 2 3
+    stack [expr {$x2 + 0.9}] $ysource 2 3
+    lappend risers $drain [expr {$x1 - 0.9}] $ydrain 3 $source [expr {$x2 + 0.9}] $ysource 3
+}
+
 # drains on a metal2 bar leaving to the left, sources to the right
 proc wire_transistors {} {
     global mos risers
@@ -88,11 +99,7 @@ proc wire_transistors {} {
             if {$w < 0.5} { rect metal1 [expr {$xc - 0.145}] [expr {$yc - 0.27}] [expr {$xc + 0.145}] [expr {$yc + 0.055}] }
             if {$column % 2} { set last_source $xc } else { set last_drain $xc }
         }
-        rect metal2 [expr {$x1 - 1.2}] [expr {$ydrain - 0.11}] [expr {$last_drain + 0.15}] [expr {$ydrain + 0.11}]
-        rect metal2 [expr {$x0 + $pitch - 0.15}] [expr {$ysource - 0.11}] [expr {$x2 + 1.2}] [expr {$ysource + 0.11}]
-        stack [expr {$x1 - 0.9}] $ydrain 2 3
-        stack [expr {$x2 + 0.9}] $ysource 2 3
-        lappend risers $drain [expr {$x1 - 0.9}] $ydrain 3 $source [expr {$x2 + 0.9}] $ysource 3
+        bars $x1 $x2 [expr {$x0 + $pitch}] $last_drain $ydrain $ysource $drain $source
 
         lassign [where $name G] xg yg
         set side [expr {$yg > $yc ? 1 : -1}]

@@ -94,19 +94,21 @@ set loads {
 }
 
 # lead and degeneration: series strings of the tia's rf unit, parallel banks of its cf unit
-# the degeneration string is drawn in two halves on either side of its loads
+# the degeneration string is drawn in two halves on either side of its loads; a tap names
+# the node after that many units from the first end
 set unit_r {2 7.5}
 set unit_c {13 13}
 set strings {
-    lead1 8 s1p s1n
-    lead2 8 s2p s2n
-    deg3a 6 s3p deg3m
-    deg3b 6 deg3m s3n
+    lead1 8 s1p s1n {}
+    lead2 8 s2p s2n {}
+    deg3a 6 s3p deg3m {3 deg3_3}
+    deg3b 6 deg3m s3n {3 deg3_9}
 }
 set banks {
     lead1 8 s1p s1n
     lead2 8 s2p s2n
 }
+# the third stage's lead unit stands beside the first degeneration half, its dummy at the mirrored place
 set capacitors {
     cin 26 26 vtia inp
     cref 26 26 inn vss
@@ -117,6 +119,8 @@ set capacitors {
     cfdb 20 20 vdb vss
     cqa 10 10 vqa vss
     cq 10 10 vq vss
+    cdeg3 13 13 deg3_3 deg3_9
+    cdeg3d 13 13 vss vss
 }
 
 proc fingers {name count} {
@@ -147,13 +151,14 @@ set band(xo_comp_stage3) [dict create \
     row {sqdf qf qaf qoff qp qn qap qan qdoff sqdp sqdn tail3p
         dummy3l m3pa m3na m3nb m3pb dummy3r tail3n sqdbn sqdbp qdboff qadn qadp sqdbf} \
     axis {dummy3l dummy3r} \
-    upright {cap:cfd cap:cq cap:cqa string:deg3a cap:ccd rl3l rl3p rl3n rl3r cap:ccdb string:deg3b cap:cfdb} \
+    upright {cap:cfd cap:cq cap:cqa cap:cdeg3 string:deg3a cap:ccd rl3l rl3p rl3n rl3r cap:ccdb string:deg3b
+        cap:cdeg3d cap:cfdb} \
     upright_axis {rl3l rl3r} \
     long {rld 0 left qdoff rldb 0 right qdboff rbd 1 left sqdn rbdb 1 right sqdbn} \
-    tracks {d3n d3p d2p d2n s3p s3n deg3m qa vd vdb} \
+    tracks {d3n d3p d2p d2n s3p s3n deg3m deg3_3 deg3_9 qa vd vdb} \
     low {gd above qd below gdb above qdb below qa above2 q below2} \
     flip 0 \
-    channel 19]
+    channel 21]
 set band(xo_comp_replica) [dict create \
     row {enbn enbp repoff repp repn repf} \
     axis {repp repn} \
@@ -186,7 +191,7 @@ proc enter {list type} {
 enter $nmos sg13_lv_nmos
 enter $pmos sg13_lv_pmos
 foreach {name generator w l first second} $loads { set load($name) [list $generator $w $l $first $second] }
-foreach {name count first last} $strings { set string($name) [list $count $first $last] }
+foreach {name count first last taps} $strings { set string($name) [list $count $first $last $taps] }
 foreach {name count top bottom} $banks { set bank($name) [list $count $top $bottom] }
 foreach {name w l top bottom} $capacitors { set capacitor($name) [list $w $l $top $bottom] }
 foreach {name generator w l first second} $long { set resistor($name) [list $generator $w $l $first $second] }
@@ -249,11 +254,7 @@ proc wire_fine {} {
                 set last_drain $xc
             }
         }
-        rect metal2 [expr {$x1 - 1.2}] [expr {$ydrain - 0.11}] [expr {$last_drain + 0.13}] [expr {$ydrain + 0.11}]
-        rect metal2 [expr {$x0 + $pitch - 0.13}] [expr {$ysource - 0.11}] [expr {$x2 + 1.2}] [expr {$ysource + 0.11}]
-        stack [expr {$x1 - 0.9}] $ydrain 2 3
-        stack [expr {$x2 + 0.9}] $ysource 2 3
-        lappend risers $drain [expr {$x1 - 0.9}] $ydrain 3 $source [expr {$x2 + 0.9}] $ysource 3
+        bars $x1 $x2 [expr {$x0 + $pitch}] $last_drain $ydrain $ysource $drain $source
 
         # gate: via1 on the top strap between two drain strips, via2 just above it;
         # the strap is narrower than the via, so the pad is widened along it
@@ -270,6 +271,9 @@ proc wire_fine {} {
         rect metal1 [expr {$xb - 0.4}] -1.6 [expr {$xb + 0.4}] $yb
     }
 }
+
+# head that joins a string's unit number count to the next one
+proc tap_head {count} { return [expr {$count % 2 ? "R2" : "R1"}] }
 
 proc bounds {name} {
     select cell $name
@@ -328,7 +332,7 @@ proc draw_band {name} {
                 set x [expr {$x2 + 2.5}]
             }
             string {
-                lassign $string($item_name) count first last
+                lassign $string($item_name) count first last taps
                 set members {}
                 foreach unit_name [list ${item_name}_dl {*}[fingers ${item_name}_r $count] ${item_name}_dr] {
                     lassign [unit rppd $unit_name $x $row_b w $rw l $rl bar 0] x1 y1 x2 y2
@@ -340,7 +344,7 @@ proc draw_band {name} {
                     set x [expr {$x2 + 1}]
                 }
                 set x [expr {$x + 1.5}]
-                lappend string_units [list $members $first $last]
+                lappend string_units [list $members $first $last $taps]
             }
             bank {
                 lassign $bank($item_name) count top bottom
@@ -388,8 +392,9 @@ proc draw_band {name} {
         lappend blocked [expr {$x2 + 0.8}] [lindex [where $unit_name R2] 0]
     }
     foreach entry $string_units {
-        set members [lindex $entry 0]
+        lassign $entry members first last taps
         lappend blocked [lindex [where [lindex $members 0] R1] 0] [lindex [where [lindex $members end] R1] 0]
+        foreach {after net} $taps { lappend blocked [lindex [where [lindex $members [expr {$after - 1}]] [tap_head $after]] 0] }
     }
     foreach cap_name [array names cap] {
         lassign $cap($cap_name) x1
@@ -447,18 +452,23 @@ proc draw_band {name} {
     wire_turned
     wire_capacitors
 
-    # strings snake between their heads on metal2, over the guard rings, their two ends drop straight
+    # strings snake between their heads on metal2, over the guard rings; their two ends and taps drop straight
     foreach entry $string_units {
-        lassign $entry members first last
+        lassign $entry members first last taps
         set count [llength $members]
         for {set index 0} {$index < $count - 1} {incr index} {
-            set head [expr {$index % 2 ? "R1" : "R2"}]
+            set head [tap_head [expr {$index + 1}]]
             lassign [where [lindex $members $index] $head] xa ya
             lassign [where [lindex $members [expr {$index + 1}]] $head] xb yb
             rect metal2 $xa [expr {$ya - 0.3}] $xb [expr {$ya + 0.3}]
         }
         foreach unit_name [list [lindex $members 0] [lindex $members end]] net [list $first $last] {
             lassign [where $unit_name R1] xr yr
+            lift $xr $yr
+            lappend risers $net $xr $yr 5
+        }
+        foreach {after net} $taps {
+            lassign [where [lindex $members [expr {$after - 1}]] [tap_head $after]] xr yr
             lift $xr $yr
             lappend risers $net $xr $yr 5
         }
