@@ -108,7 +108,7 @@ set banks {
     lead1 8 s1p s1n
     lead2 8 s2p s2n
 }
-# the third stage's lead unit stands beside the first degeneration half, its dummy at the mirrored place
+# the third stage's two lead units stand at the outer ends of the degeneration halves, mirrored
 set capacitors {
     cin 26 26 vtia inp
     cref 26 26 inn vss
@@ -119,8 +119,8 @@ set capacitors {
     cfdb 20 20 vdb vss
     cqa 10 10 vqa vss
     cq 10 10 vq vss
-    cdeg3 13 13 deg3_3 deg3_9
-    cdeg3d 13 13 vss vss
+    cdeg3a 13 13 deg3_3 deg3_9
+    cdeg3b 13 13 deg3_3 deg3_9
 }
 
 proc fingers {name count} {
@@ -135,6 +135,8 @@ proc fingers {name count} {
 # low: nets on their own metal4 track just above or below their devices, outside the channel; each
 # inverter's gate and drain tracks lie on opposite sides of the row to keep the miller coupling small,
 # and the clock path's tracks lie one step further out
+# the third band's degeneration tracks follow the string (s3p, deg3_3, deg3m, deg3_9, s3n), so that each
+# tap couples to its own end and both to the middle alike
 set bands {xo_comp_front xo_comp_stage3 xo_comp_replica}
 set band(xo_comp_front) [dict create \
     row {dio_l tail2p tail1p dummy2l m2pa m2na dummy1l m1pa m1na m1nb m1pb dummy1r m2nb m2pb dummy2r
@@ -151,11 +153,11 @@ set band(xo_comp_stage3) [dict create \
     row {sqdf qf qaf qoff qp qn qap qan qdoff sqdp sqdn tail3p
         dummy3l m3pa m3na m3nb m3pb dummy3r tail3n sqdbn sqdbp qdboff qadn qadp sqdbf} \
     axis {dummy3l dummy3r} \
-    upright {cap:cfd cap:cq cap:cqa cap:cdeg3 string:deg3a cap:ccd rl3l rl3p rl3n rl3r cap:ccdb string:deg3b
-        cap:cdeg3d cap:cfdb} \
+    upright {cap:cfd cap:cq cap:cqa cap:cdeg3a string:deg3a cap:ccd rl3l rl3p rl3n rl3r cap:ccdb string:deg3b
+        cap:cdeg3b cap:cfdb} \
     upright_axis {rl3l rl3r} \
     long {rld 0 left qdoff rldb 0 right qdboff rbd 1 left sqdn rbdb 1 right sqdbn} \
-    tracks {d3n d3p d2p d2n s3p s3n deg3m deg3_3 deg3_9 qa vd vdb} \
+    tracks {d3n d3p d2p d2n s3p deg3_3 deg3m deg3_9 s3n qa vd vdb} \
     low {gd above qd below gdb above qdb below qa above2 q below2} \
     flip 0 \
     channel 21]
