@@ -22,8 +22,11 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/mark_resistors.py
 
 # the whole-core benches read the extraction with its fingers merged and
 # its floating conductors taken out
+# its own configuration reads the reduced netlist, so magic's comes through a
+# configuration with the layout alone
 build/layout/%.spice: build/layout/%.gds tools/reduce_extraction.py
-	signoff extract signoff/$*.toml $*
+	printf 'include = "signoff/%s.limits.toml"\n[library]\ncells = ["%s"]\nschematic = "ip/{cell}.sp"\nlayout = "build/layout/{cell}.gds"\n' $* $* > build/layout/$*.extract.toml
+	signoff extract build/layout/$*.extract.toml $*
 	$(PYTHON) tools/reduce_extraction.py build/extracted/$*.spice $@
 
 test: deps
