@@ -135,7 +135,7 @@ The pairs of the signal path are within 10% of each other. Three pairs are not, 
 | Metal1 and metal2 spacing errors on the 0.3 um switches. | A via on drain or source sits 0.155 um from the gate contacts above and below. | The bottom gate contact is left out and the vias sit 0.1 um lower. The NMOS switches have no guard ring, because its pSD then came within 0.3 um of the gate. |
 | pSD.i on the replica's 0.3 um PMOS switch (repoff). | Without the bottom gate contact the n-tap ring sits 0.07 um from the gate end and cuts the pSD back. | repoff has no ring of its own; an nwell drawn over the gap joins its well to that of the replica PMOS beside it, whose ring ties it. |
 | With the comparator extracted, phi fell by 5.9 degrees at tt and 6.8 degrees at ss_hot, and pulling at ss_hot reached -7.5 ppm against -3.5 ppm on the schematic. | The wiring of the high-impedance stage outputs (17 to 26 fF on d1, d2, d3 and the output inverter gates, against rppd loads of about 15 kohm) adds poles near 400 to 600 MHz, about 1 ns of delay in all. | Open. One more lead unit is the next step: a MIM unit across the middle six units of the third stage's degeneration gave +5.9 degrees at tt on the schematic, with c0_loop -11.4, -3.2, -13.4 and -5.8 dB at tt, ss_cold, ss_hot and ff_cold (schematic), which the extracted comparator's 3 to 5 dB of extra roll-off would bring under -6 dB. It is drawn now (next row). |
-| The lead unit across the middle six degeneration units of the third stage (deg3_3 to deg3_9), now drawn, gave +2.3 degrees at tt and not the +5.9 expected. With the comparator extracted, pulling reads -0.44 ppm at tt, -6.03 ppm at ss_cold and -5.85 ppm at ss_hot (phi -1.1, -13.2 and -10.1 degrees). With the comparator as a schematic, c0_loop reads -4.6 dB at ss_cold and -5.7 dB at ff_cold against -6 dB. | The unit shorts half of the degeneration above fs, so the third stage's gain rises where the C0 loop crosses 0 degrees, and on the schematic no wiring rolls it off there. Extracted, c0_loop reads -13.5 and -9.2 dB at the same corners. | Open. The unit makes up about a third of the lag of the drawn wiring, so both ss corners still miss 5 ppm. The whole-core benches read the comparator's schematic, where c0_loop misses at ss_cold and ff_cold. |
+| The lead unit across the middle six degeneration units of the third stage (deg3_3 to deg3_9), now drawn, gave +2.3 degrees at tt and not the +5.9 expected. With the comparator extracted, pulling reads -0.44 ppm at tt, -6.03 ppm at ss_cold and -5.85 ppm at ss_hot (phi -1.1, -13.2 and -10.1 degrees). With the comparator as a schematic, c0_loop reads -4.6 dB at ss_cold and -5.7 dB at ff_cold against -6 dB. | The unit shorts half of the degeneration above fs, so the third stage's gain rises where the C0 loop crosses 0 degrees, and on the schematic no wiring rolls it off there. Extracted, c0_loop reads -13.5 and -9.2 dB at the same corners. | Open. The unit makes up about a third of the lag of the drawn wiring, so both ss corners still miss 5 ppm. The whole-core benches read the comparator's extraction, so c0_loop is judged there; on the schematic it misses at ss_cold and ff_cold. |
 | With a second lead unit drawn in place of the mirrored dummy, pulling still misses at ss_cold: -5.51 ppm (phi -12.1 degrees), against +0.14, -4.82 and +1.55 ppm at tt, ss_hot and ff_cold, with both drawn blocks extracted. c0_loop reads -12.5 dB at ss_cold and -8.2 dB at ff_cold. | The second unit adds only 1.4 degrees at tt and 1.1 at ss_cold, against 2.3 for the first, and the comparator line still falls by 11 degrees from tt to ss_cold. | Open. ss_cold lacks about 1.1 degrees, and the second unit took 1 dB of the C0 loop margin at ff_cold. The two units stand mirrored at the outer ends of the degeneration halves, and the tap tracks lie between those of s3p and s3n in string order, so deg3_3 and deg3_9 carry 35.5 and 35.4 fF. |
 | The whole-core benches run about 2.5 times slower with the comparator extracted (comp_tran at tt took 91 s of CPU on the schematic and about 250 s extracted, extraction included). | The extraction gives one device for every finger (152 transistors against 34 in the schematic) and 57 floating conductor pieces, each a node of its own. | The CI run of the sign-off with the comparator extracted was still in phi_check after 70 minutes on 8 cores, past what CI allows. The whole-core benches first read the comparator's schematic again. They now read both drawn blocks through tools/reduce_extraction.py, which merges the fingers into one instance with m and takes the floating pieces out by the star-mesh transform. On tia_swing at tt the merged fingers printed the same figures as Magic's netlist to five digits, the star-mesh step moved vtia by less than 0.2 uV, and the run took 28 s of CPU against 83 s; the floating pieces, tied to ground through 1e15 ohm, were most of the cost. |
 | pSD.i and pSD.j on every narrow multi-finger device when first drawn whole. | Their bottom gate contacts were left out, with the same effect as on repoff. | Gate contacts at both ends. The generator's gate vias are left out instead, because their metal2 strap would short the drain and source strips. |
