@@ -89,24 +89,24 @@ Two benches are judged on other figures and limit their step higher: pulling (wi
 
 | bench | what it does | CPU at tt | runs | CPU in the sign-off |
 |---|---|---|---|---|
-| osc | whole core and crystal from a 36 uA preset, 10 us | 4.6 min | 5 | 23 min |
-| steady | whole core kicked at 130 uA, then at 60 or 220 uA on the side that its envelope slope points to (both when the slope is under 2 nA/us), 1.8 us each; figures interpolated to the zero of the envelope slope | 93 s | 24 | 37 min |
-| pulling | loop opened at vtia, sine at fs at 90 and 180 mV, with and without a 34 nH series reactance, 2.1 us each; figures at the unity point | 164 s | 4 | 11 min |
-| pulling_spread | the pulling bench at nine supply and temperature points at tt, as many at once as there are free cores | 25 min | 1 | 25 min |
-| phi_check | the pulling bench's four runs at a 0.1 ns step beside a closed loop kicked at 70, 120, 170 and 230 uA | 9.9 min | 4 | 39 min |
-| powerup | supply and enable ramp, then a 0.5 uA seed, 18 us | 91 s | 4 | 6 min |
-| drv_loop | core opened at vtia with a sine at fs into the comparator: Tian's method on the two output loops in turn, gain, and two transients for the large-signal Zout | 2.8 min | 4 | 11 min |
-| kloop | loop gain at fs from rest through the probe at vtia, small-signal Rtot, a 0.8 us limiting run and t90 | 24 s | 24 | 10 min |
-| phase_noise | a 2 us run for the drive level, then .noise at fs and Leeson's formula, an estimate | 72 s | 4 | 5 min |
-| tia_swing | whole core in closed loop with the crystal kicked to 160 uA, output peaks and drain-source voltages | 37 s | 4 | 2.5 min |
-| ringdown | crystal alone, 100 us | 8 s | 4 | 0.5 min |
-| c0_loop | loop through the probe at vtia, motional branches open, 1 MHz to 10 GHz | 4 s | 4 | 0.3 min |
-| tia_loop | TIA loop through the fb port with the whole core around it, Rin and Z_T | 5 s | 4 | 0.3 min |
-| tia_loop_cell (signoff/xo_tia.toml) | the same circuit with the blocks placed one by one, for the TIA's own configuration | 4 s | 8 | 0.6 min |
-| comp_tran (signoff/xo_comp.toml) | comparator with the real driver and buffer, sine through 100 ohm at 130 and 32 mV, a start from en low | 95 s | 4 | 6 min |
-| total | | | | 179 min |
+| osc | whole core and crystal from a 36 uA preset, 10 us | 156 s | 5 | 13 min |
+| steady | whole core kicked at 130 uA, then at 60 or 220 uA on the side that its envelope slope points to (both when the slope is under 2 nA/us), 1.8 us each; figures interpolated to the zero of the envelope slope | 59 s | 24 | 23 min |
+| pulling | loop opened at vtia, sine at fs at 90 and 180 mV, with and without a 34 nH series reactance, 2.1 us each; figures at the unity point | 119 s | 4 | 8 min |
+| pulling_spread | the pulling bench at nine supply and temperature points at tt, as many at once as there are free cores | about 18 min (nine pulling runs, estimated) | 1 | 18 min |
+| phi_check | the pulling bench's four runs at a 0.1 ns step beside a closed loop kicked at 70, 120, 170 and 230 uA | 6.7 min | 4 | 27 min |
+| powerup | supply and enable ramp, then a 0.5 uA seed, 18 us | 62 s | 4 | 4 min |
+| drv_loop | core opened at vtia with a sine at fs into the comparator: Tian's method on the two output loops in turn, gain, and two transients for the large-signal Zout | 107 s | 4 | 7 min |
+| kloop | loop gain at fs from rest through the probe at vtia, small-signal Rtot, a 0.8 us limiting run and t90 | 19 s | 24 | 8 min |
+| phase_noise | a 2 us run for the drive level, then .noise at fs and Leeson's formula, an estimate | 52 s | 4 | 3.5 min |
+| tia_swing | whole core in closed loop with the crystal kicked to 160 uA, output peaks and drain-source voltages | 29 s | 4 | 2 min |
+| ringdown | crystal alone, 100 us | 7 s | 4 | 0.5 min |
+| c0_loop | loop through the probe at vtia, motional branches open, 1 MHz to 10 GHz | 5 s | 4 | 0.4 min |
+| tia_loop | TIA loop through the fb port with the whole core around it, Rin and Z_T | 6 s | 4 | 0.4 min |
+| tia_loop_cell (signoff/xo_tia.toml) | the same circuit with the blocks placed one by one, for the TIA's own configuration | 5 s | 8 | 0.7 min |
+| comp_tran (signoff/xo_comp.toml) | comparator with the real driver and buffer, sine through 100 ohm at 130 and 32 mV, a start from en low | 104 s | 4 | 7 min |
+| total | | | | 122 min |
 
-CPU at tt is the user and system time of one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1 --out build/RUN` under /usr/bin/time, measurement included, with ngspice on one thread and the other cores of this 8-core machine busy with other runs. A bench runs once at each corner that its rows name and once for each mismatch sample, and a fault reruns its row at that row's corners: osc runs at the four corners and once more at tt for the swapped-drive fault, steady and kloop at the four corners and for 20 samples at tt, pulling_spread once at tt (nine ngspice runs), and tia_loop_cell at the four corners and again at each under the layout fault. A run at another corner is counted at the CPU time of its run at tt. The total of about 179 CPU minutes stays under the 200 that keep CI within 120 minutes on 2 cores. steady runs its third kick only for a sample whose middle slope is under 2 nA/us, and comp_tran also stands in signoff/figxtal.toml without a row; either adds to the total if it runs (95 s a run for comp_tran, about 185 minutes with all four corners). These times were taken with the comparator as a schematic, which is what the whole-core benches read. With the comparator extracted, a whole-core run takes about 2.5 times as long (comp_tran took 91 s of CPU on the schematic and about 250 s extracted, extraction included), and the CI run of the sign-off was still in phi_check after 70 minutes on 8 cores; the extraction's one device per finger is the main cost (design notes, Comparator layout).
+CPU at tt is the user and system time of one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1 --out build/RUN` under /usr/bin/time, measurement included, with ngspice on one thread and the other cores of this 8-core machine busy with other runs. A bench runs once at each corner that its rows name and once for each mismatch sample, and a fault reruns its row at that row's corners: osc runs at the four corners and once more at tt for the swapped-drive fault, steady and kloop at the four corners and for 20 samples at tt, pulling_spread once at tt (nine ngspice runs), and tia_loop_cell at the four corners and again at each under the layout fault. A run at another corner is counted at the CPU time of its run at tt, and pulling_spread at nine times the CPU time of pulling. The total of about 122 CPU minutes stays under the 200 that keep CI within 120 minutes on 2 cores. steady runs its third kick only for a sample whose middle slope is under 2 nA/us, and comp_tran also stands in signoff/figxtal.toml without a row; either adds to the total if it runs (about 129 minutes with comp_tran at all four corners there). These times were taken with both drawn blocks read through their reduced extractions (tools/reduce_extraction.py), as signoff/figxtal.toml and signoff/xo_comp.toml read them (signoff/xo_tia.toml reads Magic's netlist of the TIA); Magic's own netlist, with one device a finger and its floating conductors, took about 2.5 times as long (design notes, Comparator layout).
 
 ## Use
 
