@@ -105,8 +105,8 @@ set strings {
     deg3b 6 deg3m s3n {3 deg3_9}
 }
 set banks {
-    lead1 8 s1p s1n
-    lead2 8 s2p s2n
+    lead1 6 s1p s1n
+    lead2 6 s2p s2n
 }
 # the third stage's two lead units stand at the outer ends of the degeneration halves, mirrored
 set capacitors {

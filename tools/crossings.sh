@@ -17,7 +17,7 @@ done | xargs -P 4 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" --out '
   echo "# Crossings"
   echo
   echo "Written by \`make crossings\` (tools/crossings.sh) on $(date -u +%Y-%m-%d). Each block's shortest bench ran once at each"
-  echo "crossing of crossings/crossings.toml, by the command shown, with the TIA as its extracted layout and the other blocks as"
+  echo "crossing of crossings/crossings.toml, by the command shown, with the TIA and the comparator as their reduced extractions and the other blocks as"
   echo "schematics. Missed rows and failed runs are kept."
   echo
   echo "| corner | process | supply | temperature | resistors and capacitors |"
