@@ -9,39 +9,40 @@ schematic while any of its blocks is a schematic, although the drawn blocks in i
 
 | row | unit | min | typ | max | runs | view |
 |---|---|---|---|---|---|---|
-| pulling | ppm | 0.9979 | 0.9979 | 4.223 | 4 | schematic |
-| tia_phase_margin | deg | 57.48 | 57.69 | 58.47 | 4 | schematic |
-| duty | % | 49.43 | 49.54 | 50.07 | 4 | schematic |
-| duty_mismatch | % | 48.78 |  | 50.08 | 20 | schematic |
-| drive_level | uW | 0.02331 | 0.04374 | 0.08831 | 4 | schematic |
-| supply_power | uW | 568 | 568 | 568 | 1 | schematic |
+| pulling | ppm | 0.9458 | 0.9458 | 4.02 | 4 | schematic |
+| pulling_spread | ppm | 4.107 | 4.107 | 4.107 | 1 | schematic |
+| tia_phase_margin | deg | 56.13 | 56.49 | 57.28 | 4 | schematic |
+| duty | % | 49.51 | 49.53 | 50.18 | 4 | schematic |
+| duty_mismatch | % | 48.46 |  | 50.63 | 20 | schematic |
+| drive_level | uW | 0.02285 | 0.04332 | 0.09006 | 4 | schematic |
+| supply_power | uW | 567.3 | 567.3 | 567.3 | 1 | schematic |
 | oscillates_tt | MHz | 16.06 | 16.06 | 16.06 | 1 | schematic |
 | oscillates | MHz | 16.06 | 16.06 | 16.06 | 4 | schematic |
-| sustains_tt | % | 3.341 | 3.341 | 3.341 | 1 | schematic |
-| sustains | % | 3.146 | 3.341 | 4.617 | 4 | schematic |
-| driver_phase_margin | deg | 67.3 | 70.3 | 72.3 | 4 | schematic |
-| powerup | us | 3.774 | 4.791 | 7.305 | 4 | schematic |
-| pulling_stretch | ppm | 0.9979 | 0.9979 | 4.223 | 4 | schematic |
-| phase_noise_1k | dBc/Hz | -64.75 | -61.52 | -58.31 | 4 | schematic |
+| sustains_tt | % | 3.346 | 3.346 | 3.346 | 1 | schematic |
+| sustains | % | 3.048 | 3.346 | 4.601 | 4 | schematic |
+| driver_phase_margin | deg | 67.59 | 70.46 | 72.39 | 4 | schematic |
+| powerup | us | 3.839 | 4.847 | 7.313 | 4 | schematic |
+| pulling_stretch | ppm | 0.9458 | 0.9458 | 4.02 | 4 | schematic |
+| phase_noise_1k | dBc/Hz | -64.9 | -61.68 | -58.51 | 4 | schematic |
 | crystal_q | % | 0.01833 | 0.01833 | 0.01833 | 4 | configured |
-| c0_loop | dB | -18.69 | -12.86 | -7.16 | 4 | schematic |
-| phi_agreement | deg | 0.004885 | 0.3407 | 1.564 | 4 | schematic |
-| start_gain |  | 7.914 | 10.27 | 25.2 | 4 | schematic |
-| start_gain_mismatch |  | 8.824 |  | 11.33 | 20 | schematic |
-| start_time | ms | 1.224 | 1.635 | 2.192 | 4 | schematic |
-| tia_headroom | V | 0.2123 | 0.3975 | 0.5277 | 4 | schematic |
-| tia_floor | V | 0.2508 | 0.2879 | 0.3556 | 4 | schematic |
-| tia_symmetry | % | 0.5964 | 0.7707 | 0.8744 | 4 | schematic |
-| powerup_spurious | % | 0.3534 | 0.6363 | 3.125 | 4 | schematic |
+| c0_loop | dB | -19.87 | -13.92 | -8.534 | 4 | schematic |
+| phi_agreement | deg | 0.08054 | 0.1933 | 1.379 | 4 | schematic |
+| start_gain |  | 6.204 | 7.888 | 18.93 | 4 | schematic |
+| start_gain_mismatch |  | 6.307 |  | 8.525 | 20 | schematic |
+| start_time | ms | 1.264 | 1.801 | 2.342 | 4 | schematic |
+| tia_headroom | V | 0.2123 | 0.3978 | 0.5271 | 4 | schematic |
+| tia_floor | V | 0.2493 | 0.2884 | 0.3558 | 4 | schematic |
+| tia_symmetry | % | 0.6657 | 0.7367 | 0.7894 | 4 | schematic |
+| powerup_spurious | % | 0.4189 | 0.6369 | 3.238 | 4 | schematic |
 
 ## xo_tia
 
 | row | unit | min | typ | max | runs | view |
 |---|---|---|---|---|---|---|
-| tia_phase_margin | deg | 57.48 | 57.69 | 58.47 | 4 | layout |
+| tia_phase_margin | deg | 57.44 | 57.66 | 58.45 | 4 | layout |
 
 ## xo_comp
 
 | row | unit | min | typ | max | runs | view |
 |---|---|---|---|---|---|---|
-| comp_duty | % | 50.03 | 50.03 | 50.26 | 4 | layout |
+| comp_duty | % | 49.95 | 49.95 | 50.23 | 4 | layout |
