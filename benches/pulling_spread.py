@@ -20,15 +20,7 @@ def deck_for(vdd, temp):
     header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={vdd}", header)
     if f".temp {temp}" not in header or f".param vdd={vdd}" not in header:
         raise xomeas.MeasureError("the header has no .temp or .param vdd line to set")
-    body = (ROOT / "benches/pulling.sp").read_text().split("\n")
-    kept = []
-    for line in body[1:]:
-        included = re.match(r"(?i)\.include\s+(\S+)", line)
-        if included and included.group(1).startswith("ip/xo_"):
-            continue
-        kept.append(f".include {ROOT / included.group(1)}" if included else line)
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    return "\n".join([f"pulling at {vdd} V and {temp} C", header, f".include {netlist}", ".include sg13g2_stdcell.spice", *kept])
+    return xomeas.command_deck("benches/pulling.sp", f"pulling at {vdd} V and {temp} C", header, os.environ["SIGNOFF_NETLIST"])
 
 
 def run_point(point):

@@ -54,7 +54,7 @@ The plan was reviewed before design by reading it against the specification, wor
      - major
      - The oscillator loop is opened at vtia, where the signal is a sine: a source at fs drives the comparator through the TIA's output resistance and a replica comparator loads the TIA; the crystal is Rn with an LC tuned to fs inside C0 and the pins; two amplitudes are interpolated to the unity point; steady figures are interpolated to the equilibrium of three kicked runs; the preset is a step after the operating point.
      - pulling, phi_check (row phi_agreement), steady, unit tests of the phase and unity-point measurements
-     - The open loop at its unity point and the closed loop at its equilibrium agree within 0.08 to 0.24 degrees at tt, ss_cold and ff_cold, and differ by 1.38 degrees at ss_hot (phi_agreement, listed).
+     - The open loop at its unity point and the closed loop at its equilibrium agree within 0.02 to 0.37 degrees at every corner (phi_agreement, met). The closed loop is read from a run kicked at its steady current, because its reactance bends with the current and a line between kicks at 70 and 120 uA was 1.38 degrees off at ss_hot.
    * - R8
      - Pulling spread taken from magnitudes.
      - major

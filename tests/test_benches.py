@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-POSTS = ["osc", "steady", "pulling", "phi_check", "c0_loop", "powerup", "phase_noise", "ringdown", "loop_margin", "kloop"]
+POSTS = ["osc", "steady", "pulling", "c0_loop", "powerup", "phase_noise", "ringdown", "loop_margin", "kloop"]
 
 
 ARGUMENTS = {"loop_margin": ["tia_loop.txt"]}
@@ -141,3 +141,54 @@ def test_steady_with_the_middle_run_alone_fails(tmp_path):
     done, figures = run_steady(tmp_path)
     assert done.returncode == 1 and "no such file" in done.stderr
     assert not figures
+
+
+def phi_check_module():
+    sys.path.insert(0, str(ROOT / "benches"))
+    import phi_check
+    return phi_check
+
+
+def test_phi_check_outside_signoff_fails(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/phi_check.py")], capture_output=True, text=True,
+                          env=environment | {"SIGNOFF_DIR": str(tmp_path)})
+    assert done.returncode == 1 and "signoff command bench" in done.stderr
+    assert " = " not in done.stdout
+
+
+def test_phi_check_without_results_fails(tmp_path):
+    phi_check = phi_check_module()
+    with pytest.raises(phi_check.xomeas.MeasureError, match="no such file"):
+        phi_check.figures(tmp_path, None)
+    with pytest.raises(phi_check.xomeas.MeasureError, match="no such file"):
+        phi_check.settled_run(tmp_path)
+
+
+COARSE = [(70e-6, 0.05, {"reactance": 0.0}), (120e-6, -0.1, {"reactance": -20.0}),
+          (170e-6, -0.2, {"reactance": -28.0}), (230e-6, -0.4, {"reactance": -32.0})]
+
+
+def test_settled_run_sets_the_closed_loop_phase():
+    phi_check = phi_check_module()
+    current, reactance = phi_check.closed_equilibrium(COARSE)
+    assert current == pytest.approx(86.667e-6, rel=1e-4) and reactance == pytest.approx(-6.667, abs=1e-3)
+
+    settled = (86.6e-6, 0.001, {"reactance": -9.3})
+    current, reactance = phi_check.closed_equilibrium(COARSE, settled)
+    assert current == pytest.approx(86.6e-6 + 0.001 / 0.101 * 33.4e-6, rel=1e-6)
+    assert reactance == pytest.approx(-9.3 - 0.001 / 0.101 * 10.7, abs=1e-6)
+    assert phi_check.closed_equilibrium(COARSE[::-1], settled) == (current, reactance)
+
+    below = (90e-6, -0.002, {"reactance": -9.9})
+    current, reactance = phi_check.closed_equilibrium(COARSE, below)
+    assert 70e-6 < current < 90e-6 and -9.9 < reactance < -9.0
+
+
+def test_settled_deck_sets_its_kick(tmp_path):
+    phi_check = phi_check_module()
+    deck = phi_check.settled_deck("* run at tt\n.temp 27\n.param vdd=1.2\n", str(tmp_path / "cells.spice"), 86.6e-6)
+    assert ".param ipreset=8.66e-05" in deck and ".param ipreset=90u" not in deck
+    assert f".include {ROOT / 'ip/figxtal.sp'}" in deck and "set num_threads=1" in deck
+    assert f".include {tmp_path / 'cells.spice'}" in deck
+

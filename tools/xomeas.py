@@ -1,4 +1,7 @@
 import math
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +11,7 @@ BOLTZMANN = 1.380649e-23
 LN_BASE = 16.99e-3
 RN_BASE = 6.14
 F_SERIES = 1 / (2 * math.pi * math.sqrt(16.99e-3 * 5.78e-15))
+ROOT = Path(__file__).resolve().parents[1]
 
 
 class MeasureError(Exception):
@@ -431,3 +435,42 @@ def main(program):
     except MeasureError as error:
         print(f"measurement failed: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+def command_deck(bench, title, header, netlist):
+    """A bench deck for a command bench: signoff's header and netlist in place of the ip/ blocks."""
+    kept = []
+    for line in (ROOT / bench).read_text().split("\n")[1:]:
+        included = re.match(r"(?i)\.include\s+(\S+)", line)
+        if included and included.group(1).startswith("ip/xo_"):
+            continue
+        kept.append(f".include {ROOT / included.group(1)}" if included else line)
+    return "\n".join([title, header, f".include {netlist}", ".include sg13g2_stdcell.spice", *kept])
+
+
+def run_ngspice(folder, name, deck, minutes):
+    """Writes NAME.sp in folder and runs it; a failed or timed-out run is an error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        try:
+            done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                  timeout=60 * minutes)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise MeasureError(f"ngspice on {folder / name}.sp: {error}")
+    if done.returncode:
+        raise MeasureError(f"ngspice failed; see {folder / name}.log")
+
+
+def signoff_inputs():
+    """signoff's header text and netlist path for a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{' and '.join(missing)}: no such file given; run as a signoff command bench")
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    if not header.is_file():
+        raise MeasureError(f"{header}: no such file")
+    return header.read_text(), os.environ["SIGNOFF_NETLIST"]
+

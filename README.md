@@ -55,7 +55,7 @@ Unless a row says otherwise, the figures below come from one whole `signoff run 
 | pulling, signed | +0.95 ppm (phi +2.36 deg, Rtot 78.8 ohm) | -4.02 (ss_cold) to +1.71 ppm (ff_cold) | magnitude at most 5 ppm | pulling |
 | pulling spread over 1.08 to 1.32 V and -40 to 85 C | 4.11 ppm (-0.34 to +3.77 ppm), missed | | at most 2 ppm | pulling_spread |
 | signed lines at fs: comparator with lead, driver, crystal with loop reactance, TIA | +31.6, -5.8, -17.2, -6.2 deg | | sum equals phi | pulling |
-| closed-loop against open-loop phi | 0.19 deg | 0.08 to 1.38 deg (ss_hot, missed) | at most 1 deg | phi_check |
+| closed-loop against open-loop phi | 0.06 deg | 0.02 to 0.37 deg | at most 1 deg | phi_check |
 | clock frequency | 16.061 MHz | 16.061 MHz | 16.0 to 16.12 MHz | osc |
 | growth of the motional current from a 36 uA preset over 10 us | 3.35% | 3.05 to 4.60% | at least 1% | osc |
 | steady crystal current | 118.8 uA | 86.3 to 171.3 uA | | steady |
@@ -95,7 +95,7 @@ The drawn blocks are simulated from Magic's extraction as reduced by tools/reduc
 | steady | whole core kicked at 130 uA, then at 60 or 220 uA on the side that its envelope slope points to (both when the slope is under 2 nA/us), 1.8 us each; figures interpolated to the zero of the envelope slope | 59 s | 24 | 23 min |
 | pulling | loop opened at vtia, sine at fs at 90 and 180 mV, with and without a 34 nH series reactance, 2.1 us each; figures at the unity point | 119 s | 4 | 8 min |
 | pulling_spread | the pulling bench at nine supply and temperature points at tt, as many at once as there are free cores | about 18 min (nine pulling runs, estimated) | 1 | 18 min |
-| phi_check | the pulling bench's four runs at a 0.1 ns step beside a closed loop kicked at 70, 120, 170 and 230 uA | 6.7 min | 4 | 27 min |
+| phi_check | the pulling bench's four runs at a 0.1 ns step beside a closed loop kicked at 70, 120, 170 and 230 uA, then the closed loop alone kicked at the steady current that those kicks point to | 7.7 min | 4 | 31 min |
 | powerup | supply and enable ramp, then a 0.5 uA seed, 18 us | 62 s | 4 | 4 min |
 | drv_loop | core opened at vtia with a sine at fs into the comparator: Tian's method on the two output loops in turn, gain, and two transients for the large-signal Zout | 107 s | 4 | 7 min |
 | kloop | loop gain at fs from rest through the probe at vtia, small-signal Rtot, a 0.8 us limiting run and t90 | 19 s | 24 | 8 min |
@@ -106,9 +106,9 @@ The drawn blocks are simulated from Magic's extraction as reduced by tools/reduc
 | tia_loop | TIA loop through the fb port with the whole core around it, Rin and Z_T | 6 s | 4 | 0.4 min |
 | tia_loop_cell (signoff/xo_tia.toml) | the same circuit with the blocks placed one by one, for the TIA's own configuration | 5 s | 8 | 0.7 min |
 | comp_tran (signoff/xo_comp.toml) | comparator with the real driver and buffer, sine through 100 ohm at 130 and 32 mV, a start from en low | 104 s | 4 | 7 min |
-| total | | | | 122 min |
+| total | | | | 126 min |
 
-CPU at tt is the user and system time of one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1 --out build/RUN` under /usr/bin/time, measurement included, with ngspice on one thread and the other cores of this 8-core machine busy with other runs. A bench runs once at each corner that its rows name and once for each mismatch sample, and a fault reruns its row at that row's corners: osc runs at the four corners and once more at tt for the swapped-drive fault, steady and kloop at the four corners and for 20 samples at tt, pulling_spread once at tt (nine ngspice runs), and tia_loop_cell at the four corners and again at each under the layout fault. A run at another corner is counted at the CPU time of its run at tt, and pulling_spread at nine times the CPU time of pulling. The total of about 122 CPU minutes stays under the 200 that keep CI within 120 minutes on 2 cores. steady runs its third kick only for a sample whose middle slope is under 2 nA/us, and comp_tran also stands in signoff/figxtal.toml without a row; either adds to the total if it runs (about 129 minutes with comp_tran at all four corners there). These times were taken with both drawn blocks read through their reduced extractions (tools/reduce_extraction.py), as signoff/figxtal.toml and signoff/xo_comp.toml read them (signoff/xo_tia.toml reads Magic's netlist of the TIA); Magic's own netlist, with one device a finger and its floating conductors, took about 2.5 times as long (design notes, Comparator layout).
+CPU at tt is the user and system time of one `signoff sim CONFIG BENCH --corner tt --samples 0 -j 1 --out build/RUN` under /usr/bin/time, measurement included, with ngspice on one thread and the other cores of this 8-core machine busy with other runs. A bench runs once at each corner that its rows name and once for each mismatch sample, and a fault reruns its row at that row's corners: osc runs at the four corners and once more at tt for the swapped-drive fault, steady and kloop at the four corners and for 20 samples at tt, pulling_spread once at tt (nine ngspice runs), and tia_loop_cell at the four corners and again at each under the layout fault. A run at another corner is counted at the CPU time of its run at tt, and pulling_spread at nine times the CPU time of pulling. The total of about 126 CPU minutes stays under the 200 that keep CI within 120 minutes on 2 cores. steady runs its third kick only for a sample whose middle slope is under 2 nA/us, and comp_tran also stands in signoff/figxtal.toml without a row; either adds to the total if it runs (about 133 minutes with comp_tran at all four corners there). These times were taken with both drawn blocks read through their reduced extractions (tools/reduce_extraction.py), as signoff/figxtal.toml and signoff/xo_comp.toml read them (signoff/xo_tia.toml reads Magic's netlist of the TIA); Magic's own netlist, with one device a finger and its floating conductors, took about 2.5 times as long (design notes, Comparator layout).
 
 ## Use
 

@@ -157,6 +157,7 @@ The pairs of the signal path are within 10% of each other. Three pairs are not, 
 | The whole sign-off of the core needed about 307 CPU minutes against the 200 that keep CI within 120 minutes on 2 cores. | Every transient ran at a 0.1 ns step limit, which set the step almost everywhere. steady ran a third kick whose run its interpolation did not use, and the open-loop, kloop and phase-noise runs went on after their figures had settled. | steady runs its middle kick and then only the neighbour that the middle slope points to, 1.8 us each. pulling and powerup, which are not judged on the crystal envelope, limit their step at 0.2 and 0.5 ns. The open-loop runs last 2.1 us, the kloop limiting run 0.8 us after a kick at 0.1 us, and the phase-noise run 2 us. The total is about 190 CPU minutes. |
 | The driver loop bench on the top level stopped with 'unknown subckt' for the driver core. | signoff supplies only the cells that a deck instantiates by name, and the driver core was a subcircuit in the driver's netlist, not a cell. | The driver cell itself has the loop port pairs, and the core passes them out to the top level, which joins them. |
 | With the real comparator at the driver inputs, the flat top of xdrv read 33% at tt against 14% with ideal edges. | The comparator's edges take about 4 ns, so xdrv starts to move before the input crossing that ended the window. | The windows run from 3 ns after each crossing to 3 ns before the next (13.0% at tt). |
+| phi_agreement read 1.38 degrees at ss_hot, against 0.08 to 0.24 at the other corners. | phi_check interpolated the closed loop's reactance linearly between kicks at 70 and 120 uA, and the reactance bends with the current, because the comparator's lead shrinks as its stages limit. | One more closed-loop run, kicked at the steady current that the four kicks point to, and the interpolation taken between it and its neighbour (0.04 degrees at ss_hot; design notes, Pulling). |
 
 ## Pulling
 
@@ -224,5 +225,10 @@ phi_check runs the pulling bench's open loop beside a closed loop kicked at four
 | 4, comparator as a schematic | | | 1.59 | |
 | 5, both drawn blocks extracted | 0.36 | 0.64 | 1.56 | 0.28 |
 | 7, both drawn blocks extracted | 0.19 | 0.08 | 1.38 | 0.24 |
+| 7, comparator driven from a TIA replica in the open loop (not kept) | | | 1.12 | |
+| 7, closed loop read again at its steady current | 0.06 | 0.37 | 0.04 | 0.02 |
 
-Attempt 4 was run at ss_hot alone, and attempt 5 by `signoff sim signoff/figxtal.toml phi_check --corner ...` at each corner. Attempt 7 comes from its whole sign-off run. At ss_hot the closed loop runs at 86.6 uA against 84.4 uA in the open loop, and its phi is the less negative (-3.42 against -4.80 degrees). The comparator's lead depends on the size of its input (trials for attempt 7), and it may also depend on its shape, since vtia carries harmonics in the closed loop only; that was not run apart. No change was aimed at this gap yet.
+Attempt 4 was run at ss_hot alone, and attempt 5 by `signoff sim signoff/figxtal.toml phi_check --corner ...` at each corner. The first row of attempt 7 comes from its whole sign-off run.
+
+At ss_hot two causes were tried. The open loop's 100 ohm source was replaced by a transistor replica of the TIA, driven through 1 kohm and 100 pF at its input, so that the comparator saw the TIA's own output impedance. That moved the gap by 0.26 degrees only. Then one closed-loop run was kicked at its steady current (86.6 uA). It read a reactance of -9.29 ohm, phi -4.73 degrees, and so agreed with the open loop within 0.07 degrees. The bench had interpolated the reactance linearly between its kicks at 70 and 120 uA. Over those kicks the reactance runs +0.24, -20.7, -28.8 and -32.2 ohm at 70, 120, 170 and 230 uA, because the comparator's lead shrinks as its stages limit, and the straight line read -6.7 ohm at the steady current. phi_check is now a command bench. It runs the four kicks, estimates the steady current from them, runs the closed loop once more kicked at that current, and interpolates between that run and its neighbour across zero envelope slope. The last row comes from `signoff sim signoff/figxtal.toml phi_check --corner ...` at each corner. The steady bench interpolates its closed-loop pulling (closed_ppm, which no row reads) the same way and has the same error.
+

@@ -26,7 +26,7 @@ schematic while any of its blocks is a schematic, although the drawn blocks in i
 | phase_noise_1k | dBc/Hz | -64.9 | -61.68 | -58.51 | 4 | schematic |
 | crystal_q | % | 0.01833 | 0.01833 | 0.01833 | 4 | configured |
 | c0_loop | dB | -19.87 | -13.92 | -8.534 | 4 | schematic |
-| phi_agreement | deg | 0.08054 | 0.1933 | 1.379 | 4 | schematic |
+| phi_agreement | deg | 0.02104 | 0.05872 | 0.3714 | 4 | schematic |
 | start_gain |  | 6.204 | 7.888 | 18.93 | 4 | schematic |
 | start_gain_mismatch |  | 6.307 |  | 8.525 | 20 | schematic |
 | start_time | ms | 1.264 | 1.801 | 2.342 | 4 | schematic |
