@@ -85,6 +85,8 @@ The layouts are shown in doc/xo_tia_layout.png and doc/xo_comp_layout.png, and t
 
 Every bench is a plain ngspice deck in benches/, most with a short Python measurement beside it, built on one top level (ip/figxtal.sp), one crystal subcircuit with parameters (benches/xtal.sp, which also holds the kick that presets the motional current) and one loop probe for Tian's method (benches/probe.sp). The loop benches open the loop at a point that the top level keeps apart: fb for the TIA loop, vtia for the oscillator loop (kloop, c0_loop, pulling, phi_check, phase_noise), and the port pairs of the driver's output loops in drv_loop. Benches judged on the crystal envelope use trapezoidal integration with a 0.1 ns step; the ringdown bench shows that the crystal alone keeps its Q at these settings.
 
+Two benches are signoff command benches, which run their own decks with signoff's header and netlist: pulling_spread runs benches/pulling.sp at nine supply and temperature points, and phi_check runs benches/phi_check.sp and then benches/phi_settled.sp, the closed loop alone kicked at the steady current that the first deck's kicks point to.
+
 Two benches are judged on other figures and limit their step higher: pulling (with pulling_spread, which runs its deck) at 0.2 ns and powerup at 0.5 ns. Against 0.1 ns, the tuned branch of the pulling bench then resonates about 30 ppm low, which moves its crystal line by -0.04 deg at tt, and the powerup figures move by under 0.5%. The open-loop benches read their phases over the last six periods of each run, because the tuned branch settles with a time constant near 0.3 us and a short window at the end lies closer to the steady state.
 
 The drawn blocks are simulated from Magic's extraction as reduced by tools/reduce_extraction.py, which signoff checks against the schematic like its own netlist. The fingers of each transistor, which Magic writes one by one, become one instance with m and the mean of their junction areas, so the totals stay as extracted. Conductors that touch only capacitors are taken out by the star-mesh transform, which is exact for capacitors. On tia_swing at tt the merged fingers printed the same figures as Magic's netlist, and the reduced netlist ran in a third of its CPU time.
