@@ -20,10 +20,9 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/mark_resistors.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	$(PYTHON) layout/mark_resistors.py $@
 
-# the whole-core benches read the extraction with its fingers merged and
-# its floating conductors taken out
-# its own configuration reads the reduced netlist, so magic's comes through a
-# configuration with the layout alone
+# the benches read magic's extraction with its fingers merged and its floating
+# conductors taken out. the block's own configuration reads that netlist, so
+# magic's comes through a configuration with the layout alone
 build/layout/%.spice: build/layout/%.gds tools/reduce_extraction.py
 	printf 'include = "signoff/%s.limits.toml"\n[library]\ncells = ["%s"]\nschematic = "ip/{cell}.sp"\nlayout = "build/layout/{cell}.gds"\n' $* $* > build/layout/$*.extract.toml
 	signoff extract build/layout/$*.extract.toml $*

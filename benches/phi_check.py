@@ -36,12 +36,11 @@ def settled_deck(header, netlist, current):
     return deck
 
 
-def figures(folder, settled):
-    """The open loop at its unity point against the closed loop at the run nearest its steady current."""
+def read_runs(folder):
+    """The open loop at its unity point with Rtot, and the four kicked closed-loop runs."""
     runs = {name: run(folder, name) for name in ("low", "high", "low_dx", "high_dx")}
     plain, rtot = xomeas.open_loop_point(*(runs[name][0] for name in ("low", "high", "low_dx", "high_dx")), DX_OHM)
-    current, reactance = closed_equilibrium([point for _, point in runs.values()], settled)
-    return plain, rtot, current, math.degrees(math.atan2(reactance, rtot))
+    return plain, rtot, [point for _, point in runs.values()]
 
 
 def closed_equilibrium(coarse, settled=None):
@@ -57,9 +56,11 @@ def measure():
 
     # the closed loop's reactance bends with its current, so it is read again
     # from a run kicked at the steady current that the four kicks point to
-    coarse = figures(folder, None)[2]
-    xomeas.run_ngspice(folder, "phi_settled", settled_deck(header, netlist, coarse), 30)
-    plain, rtot, current, phi_closed = figures(folder, settled_run(folder))
+    plain, rtot, coarse = read_runs(folder)
+    estimate, _ = closed_equilibrium(coarse)
+    xomeas.run_ngspice(folder, "phi_settled", settled_deck(header, netlist, estimate), 30)
+    current, reactance = closed_equilibrium(coarse, settled_run(folder))
+    phi_closed = math.degrees(math.atan2(reactance, rtot))
 
     xomeas.emit("phi_open_deg", plain["phi_deg"])
     xomeas.emit("phi_closed_deg", phi_closed)

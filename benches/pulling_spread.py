@@ -26,12 +26,7 @@ def deck_for(vdd, temp):
 def run_point(point):
     vdd, temp = point
     folder = Path(os.environ["SIGNOFF_DIR"]) / f"point_{vdd}_{temp}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck_for(vdd, temp))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
-    if done.returncode:
-        raise xomeas.MeasureError(f"ngspice failed at {vdd} V, {temp} C; see {folder / 'run.log'}")
+    xomeas.run_ngspice(folder, "run", deck_for(vdd, temp), 60)
     measured = subprocess.run([sys.executable, str(ROOT / "benches/pulling.py")], capture_output=True, text=True,
                               env=os.environ | {"SIGNOFF_DIR": str(folder)}, timeout=600)
     if measured.returncode:

@@ -160,7 +160,7 @@ def test_phi_check_outside_signoff_fails(tmp_path):
 def test_phi_check_without_results_fails(tmp_path):
     phi_check = phi_check_module()
     with pytest.raises(phi_check.xomeas.MeasureError, match="no such file"):
-        phi_check.figures(tmp_path, None)
+        phi_check.read_runs(tmp_path)
     with pytest.raises(phi_check.xomeas.MeasureError, match="no such file"):
         phi_check.settled_run(tmp_path)
 

@@ -157,6 +157,7 @@ The pairs of the signal path are within 10% of each other. Three pairs are not, 
 | The whole sign-off of the core needed about 307 CPU minutes against the 200 that keep CI within 120 minutes on 2 cores. | Every transient ran at a 0.1 ns step limit, which set the step almost everywhere. steady ran a third kick whose run its interpolation did not use, and the open-loop, kloop and phase-noise runs went on after their figures had settled. | steady runs its middle kick and then only the neighbour that the middle slope points to, 1.8 us each. pulling and powerup, which are not judged on the crystal envelope, limit their step at 0.2 and 0.5 ns. The open-loop runs last 2.1 us, the kloop limiting run 0.8 us after a kick at 0.1 us, and the phase-noise run 2 us. The total is about 190 CPU minutes. |
 | The driver loop bench on the top level stopped with 'unknown subckt' for the driver core. | signoff supplies only the cells that a deck instantiates by name, and the driver core was a subcircuit in the driver's netlist, not a cell. | The driver cell itself has the loop port pairs, and the core passes them out to the top level, which joins them. |
 | With the real comparator at the driver inputs, the flat top of xdrv read 33% at tt against 14% with ideal edges. | The comparator's edges take about 4 ns, so xdrv starts to move before the input crossing that ended the window. | The windows run from 3 ns after each crossing to 3 ns before the next (13.0% at tt). |
+| `make layout` stopped in `signoff extract signoff/xo_comp.toml` once that configuration read the reduced netlist. | signoff checks that a configuration's extracted file exists before it extracts, and the reduced netlist is made from that extraction. | The Makefile extracts through a configuration with the layout alone, written to build/layout/. |
 | phi_agreement read 1.38 degrees at ss_hot, against 0.08 to 0.24 at the other corners. | phi_check interpolated the closed loop's reactance linearly between kicks at 70 and 120 uA, and the reactance bends with the current, because the comparator's lead shrinks as its stages limit. | One more closed-loop run, kicked at the steady current that the four kicks point to, and the interpolation taken between it and its neighbour (0.04 degrees at ss_hot; design notes, Pulling). |
 
 ## Pulling
