@@ -80,6 +80,14 @@ xneut_snub_c neut_snub vss cap_cmim w=30u l=30u
 * xneut swings twice xdrv, so cn is about half of c0.
 xcn xsns xneut cap_cmim w=20.5u l=20.5u
 
+* neutralization from qd, a mos capacitor into xsns
+* it acts in the small-signal loop and takes its gain at the third overtone
+* down; once the loop limits, qd steps only after each crossing. qd rests at
+* the squarers' trip point, high at the fast corners and at 1.32 V, where the
+* overtone grows fastest, and low at the slow corners, where the device stays
+* depleted and costs the least pulling.
+xneut_q xsns qd xsns vss sg13_lv_nmos w=68u l=0.13u ng=34
+
 * wire loads
 xcw_d xdrv vss cparasitic c=10f
 xcw_n xneut vss cparasitic c=10f

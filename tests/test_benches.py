@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-POSTS = ["osc", "steady", "pulling", "c0_loop", "powerup", "phase_noise", "ringdown", "loop_margin", "kloop"]
+POSTS = ["osc", "steady", "pulling", "c0_loop", "powerup", "phase_noise", "ringdown", "loop_margin", "kloop", "overtone"]
 
 
 ARGUMENTS = {"loop_margin": ["tia_loop.txt"]}

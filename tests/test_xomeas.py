@@ -400,3 +400,37 @@ def test_settle_near_zero_needs_a_floor():
     settled = xomeas.settle_time(t, y, floor=0.012)
     assert 1.5e-6 < settled < 2.5e-6
     assert xomeas.settle_time(t, 1.0 + y) <= settled + 1e-7
+
+
+def two_tones(base_rate, overtone_rate, end=10e-6, step=0.05e-9):
+    t = np.arange(0, end, step)
+    base = 1e-6 * np.exp(base_rate * t) * np.cos(2 * math.pi * xomeas.F_SERIES * t)
+    overtone = 1e-6 * np.exp(overtone_rate * t) * np.cos(2 * math.pi * xomeas.F_OVERTONE * t + 0.3)
+    return t, base, overtone
+
+
+def test_growth_rate_of_each_tone():
+    t, base, overtone = two_tones(13e3, -5e3)
+    assert xomeas.growth_rate(t, base, xomeas.F_SERIES, 2e-6, t[-1], periods=8) == pytest.approx(13e3, rel=0.01)
+    assert xomeas.growth_rate(t, overtone, xomeas.F_OVERTONE, 2e-6, t[-1], periods=24) == pytest.approx(-5e3, rel=0.02)
+
+
+def test_growth_rate_without_signal_fails():
+    t, base, _ = two_tones(13e3, 0)
+    with pytest.raises(xomeas.MeasureError):
+        xomeas.growth_rate(t, np.zeros_like(base), xomeas.F_SERIES, 2e-6, t[-1], periods=8)
+
+
+def test_mode_ratio_known_answer_both_orders():
+    rise = math.log(90e3) / 13e3
+    assert xomeas.mode_ratio_db(13e3, 3e3) == pytest.approx(20 / math.log(10) * 10e3 * rise, rel=1e-9)
+    assert xomeas.mode_ratio_db(13e3, 3e3) == pytest.approx(76.2, abs=0.1)
+    assert xomeas.mode_ratio_db(13e3, 16.7e3) == pytest.approx(-28.2, abs=0.1)
+    assert xomeas.mode_ratio_db(16.7e3, 13e3) == pytest.approx(21.9, abs=0.1)
+
+
+def test_mode_ratio_without_base_growth_fails():
+    with pytest.raises(xomeas.MeasureError):
+        xomeas.mode_ratio_db(-1e3, -5e3)
+    with pytest.raises(xomeas.MeasureError):
+        xomeas.mode_ratio_db(13e3, 3e3, seed_a=1e-4)

@@ -2,8 +2,8 @@
 # writes doc/crossings.md; each bench at each crossing runs on one thread, four at a time
 set -uo pipefail
 config=crossings/crossings.toml
-benches=(tia_loop comp_tran drv_loop c0_loop kloop)
-corners=(ss_cold_typ_rc ff_hot_low ss_bcs_rc ff_wcs_rc)
+benches=(tia_loop comp_tran drv_loop c0_loop kloop overtone)
+corners=(ss_cold_typ_rc ff_hot_low ss_bcs_rc ff_wcs_rc tt_cold_low tt_cold_high ff_cold_low ss_cold_high)
 out=build/crossings
 mkdir -p "$out"
 
@@ -16,7 +16,7 @@ done | xargs -P 4 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" --out '
 {
   echo "# Crossings"
   echo
-  echo "Written by \`make crossings\` (tools/crossings.sh) on $(date -u +%Y-%m-%d). Each block's shortest bench ran once at each"
+  echo "Written by \`make crossings\` (tools/crossings.sh) on $(date -u +%Y-%m-%d). Each block's shortest bench, and the whole-core overtone bench, ran once at each"
   echo "crossing of crossings/crossings.toml, by the command shown, with the TIA and the comparator as their reduced extractions and the other blocks as"
   echo "schematics. Missed rows and failed runs are kept."
   echo
@@ -26,6 +26,10 @@ done | xargs -P 4 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" --out '
   echo "| ff_hot_low | ff | 1.08 V | 85 C | typical |"
   echo "| ss_bcs_rc | ss | 1.2 V | 27 C | bcs |"
   echo "| ff_wcs_rc | ff | 1.2 V | 27 C | wcs |"
+  echo "| tt_cold_low | tt | 1.08 V | -40 C | typical |"
+  echo "| tt_cold_high | tt | 1.32 V | -40 C | typical |"
+  echo "| ff_cold_low | ff | 1.08 V | -40 C | typical |"
+  echo "| ss_cold_high | ss | 1.32 V | -40 C | typical |"
   for bench in "${benches[@]}"; do
     echo
     echo "## $bench"

@@ -11,6 +11,7 @@ BOLTZMANN = 1.380649e-23
 LN_BASE = 16.99e-3
 RN_BASE = 6.14
 F_SERIES = 1 / (2 * math.pi * math.sqrt(16.99e-3 * 5.78e-15))
+F_OVERTONE = 1 / (2 * math.pi * math.sqrt(22.05e-3 * 0.5e-15))
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -143,6 +144,29 @@ def envelope_slope(t, y, freq, t_from, t_to, periods=4):
     centres, amplitude = envelope(t, y, freq, t_from, t_to, periods)
     slope, intercept = np.polyfit(centres, amplitude, 1)
     return float(np.mean(amplitude)), float(slope)
+
+
+def growth_rate(t, y, freq, t_from, t_to, periods=4):
+    """Growth rate of the envelope per second, from a straight-line fit to its logarithm."""
+    centres, amplitude = envelope(t, y, freq, t_from, t_to, periods)
+    if np.any(amplitude <= 0):
+        raise MeasureError("a window of the envelope holds no signal")
+    slope, _ = np.polyfit(centres, np.log(amplitude), 1)
+    return float(slope)
+
+
+def mode_ratio_db(base_rate, overtone_rate, seed_a=1e-9, level_a=90e-6):
+    """Base tone over overtone when the base tone reaches level_a, in dB.
+
+    Both tones start from seed_a and grow at their own small-signal rates, so
+    the ratio is (base_rate - overtone_rate) times the base tone's rise time.
+    """
+    if base_rate <= 0:
+        raise MeasureError(f"the base tone does not grow ({base_rate:.4g} per s)")
+    if level_a <= seed_a:
+        raise MeasureError(f"the level {level_a:.4g} A lies below the seed {seed_a:.4g} A")
+    rise = math.log(level_a / seed_a) / base_rate
+    return 20 / math.log(10) * (base_rate - overtone_rate) * rise
 
 
 def bracket(points):

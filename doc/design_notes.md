@@ -217,6 +217,22 @@ These figures come from the whole sign-off run of attempt 7, with both drawn blo
 
 The crystal line is the largest lag after the lead. It holds about 17 degrees of loop reactance, Im(Zin) of the TIA (+9 to +20 ohm) and Im(Zout) of the driver (+4 to +9 ohm), both inductive because the amplifiers' loop gains lag at fs. The comparator line moves by 11 degrees from ff_cold to ss_cold, because its delay (comp_tran) is not yet small, its output edges slow down where the footer current falls, and ss_cold runs at a large amplitude, where the first two stages limit and lose part of their lead. Both exceed their shares of the budget (2.5 ohm and 4 degrees from tt to any corner), so the corners sit within 5 ppm only because their shifts partly cancel.
 
+### Budget with the MOS capacitor from qd
+
+| line, signed at fs | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| comparator, lead included (deg) | +28.32 | +19.40 | +24.51 | +29.43 |
+| driver (deg) | -5.30 | -5.51 | -5.92 | -5.29 |
+| crystal, C0, pins and loop reactance (deg) | -15.78 | -15.75 | -16.34 | -14.40 |
+| TIA (deg) | -7.73 | -8.68 | -10.08 | -5.83 |
+| source resistance (deg) | -0.04 | -0.04 | -0.04 | -0.04 |
+| sum = phi (deg) | -0.53 | -10.59 | -7.87 | +3.88 |
+| Rtot, dX method (ohm) | 78.8 | 87.6 | 112.3 | 54.0 |
+| steady amplitude at vtia (mV) and crystal current (uA) | 111, 119 | 123, 123 | 85, 83 | 152, 179 |
+| signed pulling (ppm) | -0.21 | -4.77 | -4.53 | +1.07 |
+
+These figures come from the whole sign-off run with the capacitor in place and both drawn blocks extracted. Against attempt 7 the capacitor moves the comparator line by -2.3 to -3.3 degrees, the driver line by +0.3 to +0.9, the TIA line by -1.2 to -1.9 degrees (it injects qd's edges into xsns and adds its junctions there) and the crystal line by +1.1 to +1.8 degrees.
+
 ### Open loop against closed loop
 
 phi_check runs the pulling bench's open loop beside a closed loop kicked at four currents, and compares phi from both at the steady current. The gap in degrees:
@@ -233,3 +249,45 @@ Attempt 4 was run at ss_hot alone, and attempt 5 by `signoff sim signoff/figxtal
 
 At ss_hot two causes were tried. The open loop's 100 ohm source was replaced by a transistor replica of the TIA, driven through 1 kohm and 100 pF at its input, so that the comparator saw the TIA's own output impedance. That moved the gap by 0.26 degrees only. Then one closed-loop run was kicked at its steady current (86.6 uA). It read a reactance of -9.29 ohm, phi -4.73 degrees, and so agreed with the open loop within 0.07 degrees. The bench had interpolated the reactance linearly between its kicks at 70 and 120 uA. Over those kicks the reactance runs +0.24, -20.7, -28.8 and -32.2 ohm at 70, 120, 170 and 230 uA, because the comparator's lead shrinks as its stages limit, and the straight line read -6.7 ohm at the steady current. phi_check is now a command bench. It runs the four kicks, estimates the steady current from them, runs the closed loop once more kicked at that current, and interpolates between that run and its neighbour across zero envelope slope. The last row comes from `signoff sim signoff/figxtal.toml phi_check --corner ...` at each corner. The steady bench interpolates its closed-loop pulling (closed_ppm, which no row reads) the same way and has the same error.
 
+
+## Third overtone
+
+The overtone bench seeds both motional branches at 1 uA, runs the whole core for 6 us and fits the growth rate of each branch's envelope from 2 us on. Its mode ratio extrapolates both rates from equal 1 nA seeds to the moment the base tone reaches 90 uA. The trials below used a small-signal form of the same question: a source in series with each branch, the other branch in place, gives the resistance R that the core presents at that tone, and the growth rate (R - Rm) / (2 Lm). On the circuit before the fix it read 13.0 and 16.7 per ms at tt against 12.75 and 16.35 from the transient, and 12.1 and 27.1 per ms at ff_cold against 11.9 and 26.5.
+
+| failure | cause | fix |
+|---|---|---|
+| From equal seeds the overtone grew faster than the base tone at tt, ff_cold and the four cold crossings, and a tone that leads keeps the limiting loop. Mode ratios: -28.0 dB at tt, -122.3 at ff_cold, -40.0 at tt_cold_low, -97.6 at tt_cold_high, -59.8 at ff_cold_low, -111.9 at ss_cold_high (+48.5 at ss_cold, +89.0 at ss_hot). | The comparator's lead raises the small-signal loop gain above fs, and nothing in the loop selected the base tone. At f3 the loop lagged by 52 degrees at tt but only 19 at ff_cold, so the core presented 1247 ohm to the overtone against 417 ohm to the base tone there. | A MOS capacitor from qd into xsns, described below. |
+| Every element that added lag at f3 in the comparator also lagged the limiting loop at fs. ss_cold had 2.1 degrees of room to the 5 ppm row and ss_hot 3.9. | A pole or a lead acts on the sine at the comparator's input in both states. Even a capacitor on the squarers' outputs, which the limiting squarers drive hard, cost about a third of its small-signal phase in the limiting loop. | Neutralization instead: a path from the comparator back into xsns acts through the small-signal loop gain, and once the loop limits it carries only the edges of qd. |
+| More CN made the C0 loop fail at ss_cold. | The wcs MIM raises CN while C0 stays, and the residue changes sign near 110 MHz. | The extra neutralization comes from qd, ahead of the driver's delay, and from a device that is weak at the slow corners. |
+
+### Trials
+
+Each trial was run as a scratch deck outside the project, on the reduced extractions of both drawn blocks: the small-signal growth ratio at the four corners and eight crossings, the C0 loop and the TIA loop in the benches' own forms, and one open-loop transient per corner at the previous circuit's unity amplitude. The ratio below is the overtone's growth rate over the base tone's at ff_cold; 0.80 gives 20 dB. The phase is the shift of the open-loop phi at ss_cold and ss_hot.
+
+| trial | ratio at ff_cold | open-loop phi shift at ss_cold, ss_hot | verdict |
+|---|---|---|---|
+| previous circuit | 2.24 | | |
+| third-stage lead units taken out | 1.82 | | not enough alone |
+| MIM 8 um square across the first stage's loads | 1.08 | -15.7 deg at ss_cold (pulling bench) | the limiting loop loses the whole pole |
+| MIM 10 um square from qd and from qdb to ground | 0.81 | -8.9 deg at ss_cold (pulling bench) | pulling over 5 ppm |
+| the same with a longer squarer load (40 um rhigh) and 8 um MIMs | 0.78 | -7.0 deg at ss_cold (pulling bench) | pulling over 5 ppm |
+| squarer and replica devices 0.5 um long | 2.06 | 0, -2.5 deg | not enough |
+| CN 27 um square | 1.58 | 0 at ss_cold (pulling bench) | C0 loop +4.1 dB at ss_cold |
+| MIM 9 um square from qd into xsns, CN 18 um | 0.74 | -2.5, -5.4 deg | pulling over 5 ppm at both slow corners |
+| second squarer on d3n driving an 8 to 15 um MIM into xsns | 0.82 to 1.00 | about -1.3 deg | C0 loop or TIA margin missed at a corner or crossing |
+| NMOS capacitor 68 um by 0.13 um from qd into xsns (kept) | 0.77 | -1.7, -3.0 deg (pulling bench) | see below |
+
+### The kept design
+
+The NMOS capacitor has its gate on qd and its source and drain on xsns. qd rests at the squarers' trip point, which runs from 0.58 V at ss_cold to 0.94 V at ff_cold and is highest at 1.32 V, while xsns rests near 0.41 V. The device is therefore inverted, and the neutralization strong, at the corners where the overtone grows fastest, and mostly depleted at the slow corners, where the pulling has the least room. It sits in xo_drv and is driven from the driver's input port, as CN is driven from the driver, so that the TIA loop bench opens it together with the rest of the outer loop.
+
+Its width was set between the overtone at ff_cold and the agreement of the open and closed loop there. The closed loop sees the qd edges that the capacitor injects into xsns, the open loop does not, and at ff_cold the closed loop's reactance bends steeply with the current near its steady point.
+
+| width | mode ratio at ff_cold | phi_agreement at ff_cold |
+|---|---|---|
+| 64 um | 16.3 dB | 0.954 deg |
+| 68 um (kept) | 19.7 dB | 0.985 deg |
+| 72 um, CN 20.5 um | 22.7 dB | 1.012 deg |
+| 80 um, CN 20 um | 26.5 dB | 1.058 deg |
+
+Each row comes from `signoff sim signoff/figxtal.toml overtone --corner ff_cold` and `... phi_check --corner ff_cold` on that netlist. At 68 um every other row of the sign-off holds at every corner where it held before, and the base tone grows faster than the overtone at every corner and at every crossing of crossings/crossings.toml (32.1 dB at ss devices with bcs passives and more elsewhere), but at ff_cold by 19.7 dB against the 20 dB of the row, which stays listed. The capacitor is strongest with fast devices when hot, where no overtone threatens: at ff devices, 85 C and 1.08 V it takes kloop's k from 2.97 to 2.72 and t90 from 2.58 to 2.77 ms, over the project's 2.7 ms, and that crossing stays listed. It also loads qd alone and slows its falling edge most, so the duty cycle of clk sits at 47.3 to 48.7% over the corners and 46.2% at worst over the mismatch samples, against 49.5 to 50.2% and 48.5% before.
