@@ -41,8 +41,8 @@ def measure():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
 
-    # the deck runs the middle kick and then only the neighbour its slope points to
-    ran = ["middle"] + [run for run in ("low", "high") if (folder / f"steady_{run}.txt").is_file()]
+    # the deck runs the middle kick and then only the neighbours its slopes point to
+    ran = ["middle"] + [run for run in ("low", "lowest", "high") if (folder / f"steady_{run}.txt").is_file()]
     if len(ran) < 2:
         raise xomeas.MeasureError(f"{folder}: steady_low.txt and steady_high.txt: no such file")
     points = [one_run(folder / f"steady_{run}.txt", vdd) for run in ran]

@@ -31,11 +31,11 @@ set nmos {
     m3pb 4 0.13 1 d3n d2p s3p
     dummy3r 4 0.13 1 vss vss vss
     repn 4 0.13 8 trip trip vrep
-    repf 8 10 8 vrep nf2 vss
+    repf 8 4 8 vrep nf2 vss
     sqdn 4 0.13 8 qd gd vd
-    sqdf 8 10 8 vd nf2 vss
+    sqdf 8 4 8 vd nf2 vss
     sqdbn 4 0.13 8 qdb gdb vdb
-    sqdbf 8 10 8 vdb nf2 vss
+    sqdbf 8 4 8 vdb nf2 vss
     qdoff 0.3 0.13 1 qd enb vss
     qdboff 0.3 0.13 1 qdb enb vss
     qan 0.5 0.13 1 qa qd vqa

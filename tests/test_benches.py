@@ -128,6 +128,18 @@ def test_steady_interpolates_with_either_neighbour(tmp_path, neighbour, current,
     assert f"slope_{neighbour}_ua_per_us" in figures and len([name for name in figures if name.startswith("slope_")]) == 2
 
 
+def test_steady_interpolates_between_the_two_low_kicks(tmp_path):
+    # both upper runs fall, so the equilibrium lies between the 30 and 60 uA kicks
+    steady_run(tmp_path, "middle", 130e-6, -0.3, 50.0)
+    steady_run(tmp_path, "low", 60e-6, -0.1, 46.0)
+    steady_run(tmp_path, "lowest", 30e-6, 0.3, 44.0)
+    done, figures = run_steady(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert float(figures["current_ua"]) == pytest.approx(30 + 30 * 0.3 / 0.4, rel=0.01)
+    assert float(figures["duty_pct"]) == pytest.approx(44.0 + 0.75 * 2.0, abs=0.1)
+    assert float(figures["slope_lowest_ua_per_us"]) == pytest.approx(0.3, rel=0.05)
+
+
 def test_steady_with_the_wrong_neighbour_fails(tmp_path):
     steady_run(tmp_path, "middle", 130e-6, 0.3, 50.0)
     steady_run(tmp_path, "low", 60e-6, 0.5, 48.0)

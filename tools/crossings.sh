@@ -4,21 +4,34 @@ set -uo pipefail
 config=crossings/crossings.toml
 benches=(tia_loop comp_tran drv_loop c0_loop kloop overtone)
 corners=(ss_cold_typ_rc ff_hot_low ss_bcs_rc ff_wcs_rc tt_cold_low tt_cold_high ff_cold_low ss_cold_high)
+# the whole-core rows where the loop gain is lowest, steady with its mismatch samples
+core_benches=(pulling steady kloop)
+core_corners=(ff_hot_high_bcs ff_hot_low_bcs)
 out=build/crossings
 mkdir -p "$out"
 
-for bench in "${benches[@]}"; do
-  for corner in "${corners[@]}"; do
-    echo "$bench $corner"
+runs() {
+  for bench in "${benches[@]}"; do
+    for corner in "${corners[@]}"; do
+      echo "$bench $corner"
+    done
   done
-done | xargs -P 4 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" --out '"$out"'/"$0.$1" > '"$out"'/"$0.$1.log" 2>&1; echo $? > '"$out"'/"$0.$1.rc"'
+  for bench in "${core_benches[@]}"; do
+    for corner in "${core_corners[@]}"; do
+      echo "$bench $corner"
+    done
+  done
+}
+
+runs | xargs -P 4 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" --out '"$out"'/"$0.$1" > '"$out"'/"$0.$1.log" 2>&1; echo $? > '"$out"'/"$0.$1.rc"'
 
 {
   echo "# Crossings"
   echo
   echo "Written by \`make crossings\` (tools/crossings.sh) on $(date -u +%Y-%m-%d). Each block's shortest bench, and the whole-core overtone bench, ran once at each"
-  echo "crossing of crossings/crossings.toml, by the command shown, with the TIA and the comparator as their reduced extractions and the other blocks as"
-  echo "schematics. Missed rows and failed runs are kept."
+  echo "of the first eight crossings of crossings/crossings.toml, and the pulling, steady and kloop benches at the last two, steady with ten fixed mismatch seeds,"
+  echo "by the command shown, with the TIA and the comparator as their reduced extractions and the other blocks as schematics. Missed rows and failed runs"
+  echo "are kept."
   echo
   echo "| corner | process | supply | temperature | resistors and capacitors |"
   echo "|---|---|---|---|---|"
@@ -30,16 +43,20 @@ done | xargs -P 4 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" --out '
   echo "| tt_cold_high | tt | 1.32 V | -40 C | typical |"
   echo "| ff_cold_low | ff | 1.08 V | -40 C | typical |"
   echo "| ss_cold_high | ss | 1.32 V | -40 C | typical |"
-  for bench in "${benches[@]}"; do
+  echo "| ff_hot_high_bcs | ff | 1.32 V | 85 C | bcs, HBTs bcs |"
+  echo "| ff_hot_low_bcs | ff | 1.08 V | 85 C | bcs, HBTs bcs |"
+  previous=""
+  runs | while read -r bench corner; do
+    if [ "$bench" != "$previous" ]; then
+      echo
+      echo "## $bench"
+      previous=$bench
+    fi
     echo
-    echo "## $bench"
-    for corner in "${corners[@]}"; do
-      echo
-      echo "\`signoff sim $config $bench --corner $corner --out $out/$bench.$corner\` (exit $(cat "$out/$bench.$corner.rc"))"
-      echo
-      echo '```'
-      grep -E "^($bench $corner:|row |SIGNOFF ERROR)" "$out/$bench.$corner.log" | sed 's/, /\n  /g'
-      echo '```'
-    done
+    echo "\`signoff sim $config $bench --corner $corner --out $out/$bench.$corner\` (exit $(cat "$out/$bench.$corner.rc"))"
+    echo
+    echo '```'
+    grep -E "^($bench $corner:|$bench $corner mismatch|row |SIGNOFF ERROR)" "$out/$bench.$corner.log" | sed 's/, /\n  /g'
+    echo '```'
   done
 } > doc/crossings.md

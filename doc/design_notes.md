@@ -290,4 +290,47 @@ Its width was set between the overtone at ff_cold and the agreement of the open 
 | 72 um, CN 20.5 um | 22.7 dB | 1.012 deg |
 | 80 um, CN 20 um | 26.5 dB | 1.058 deg |
 
-Each row comes from `signoff sim signoff/figxtal.toml overtone --corner ff_cold` and `... phi_check --corner ff_cold` on that netlist. At 68 um every other row of the sign-off holds at every corner where it held before, and the base tone grows faster than the overtone at every corner and at every crossing of crossings/crossings.toml (32.1 dB at ss devices with bcs passives and more elsewhere), but at ff_cold by 19.7 dB against the 20 dB of the row, which stays listed. The capacitor is strongest with fast devices when hot, where no overtone threatens: at ff devices, 85 C and 1.08 V it takes kloop's k from 2.97 to 2.72 and t90 from 2.58 to 2.77 ms, over the project's 2.7 ms, and that crossing stays listed. It also loads qd alone and slows its falling edge most, so the duty cycle of clk sits at 47.3 to 48.7% over the corners and 46.2% at worst over the mismatch samples, against 49.5 to 50.2% and 48.5% before.
+Each row comes from `signoff sim signoff/figxtal.toml overtone --corner ff_cold` and `... phi_check --corner ff_cold` on that netlist. At 68 um every other row of the sign-off holds at every corner where it held before, and the base tone grows faster than the overtone at every corner and at every crossing of crossings/crossings.toml (32.1 dB at ss devices with bcs passives and more elsewhere), but at ff_cold by 19.7 dB against the 20 dB of the row, which stays listed. The capacitor is strongest with fast devices when hot, where no overtone threatens: at ff devices, 85 C and 1.08 V it takes kloop's k from 2.97 to 2.72 and t90 from 2.58 to 2.77 ms, over the project's 2.7 ms, and that crossing stays listed. It also loads qd alone and slows its falling edge most, so the duty cycle of clk sits at 47.3 to 48.7% over the corners and 46.2% at worst over the mismatch samples, against 49.5 to 50.2% and 48.5% before. The changes of the next section later raised the ratio at ff_cold to 32.8 dB and the duty to 48.6 to 49.8%.
+
+## Fast devices when hot
+
+| failure | cause | fix |
+|---|---|---|
+| At ff devices, 85 C and bcs passives the loop settled below the comparator's limiting. At 1.32 V and 1.08 V the pulling bench read +8.78 and +5.30 ppm (phi 16.3 and 10.4 deg), steady read 41.7 and 38.1 uA, drive levels of 5.3 and 4.5 nW and duties of 44.1 and 44.5%, and kloop a k of 1.54 and 1.36 with t90 of 7.0 and 11.3 ms. | Three gains fall together there. The squarers' footers held 2 uA at a trip point near 1.05 V, so qd swung only about 0.45 V and the steering pair never switched fully, the rhigh loads of the squarers lose half their value from ss_cold to ff hot, and the driver's follower and its cascode were pushed out of saturation: xdrv rested at 0.29 V against a fold node at 0.45 V, leaving 0.10 and 0.06 V across the two. The comparator's first stages then keep more lead at the low amplitude, so phi rises. | A Widlar leg for the driver's bias, an rhigh level resistor in the driver, and squarer footers of 2.5 times the current, below. |
+| The steady bench gave no figure at these corners. | Its low kick of 60 uA still lay above the steady current. | A third kick at 30 uA runs when the low kick's envelope still falls. |
+
+### Trials
+
+Each trial ran on a scratch copy of the project by `signoff sim` of the project's own benches, with both drawn blocks as their reduced extractions (the footer trials with the footers' length edited in the comparator's reduced netlist as in its schematic). Hot 1.32 V and hot 1.08 V are ff devices at 85 C with bcs passives, the corners ff_hot_high_bcs and ff_hot_low_bcs of crossings/crossings.toml.
+
+| trial | k hot 1.32 V, hot 1.08 V | c0_loop at ss_cold (dB) | pulling at ss_cold, ss_hot, hot 1.32 V (ppm) | verdict |
+|---|---|---|---|---|
+| previous circuit | 1.54, 1.36 | -6.30 | -4.77, -4.53, +8.78 | |
+| Widlar leg for the comparator and the driver | | | | the gain from vtia to qd at hot 1.32 V moved from 13.7 to 14.4 and the driver's from 8.0 to 7.9 mV/V, while both fell at tt (32.5 to 28.1 and 15.9 to 14.0 mV/V) |
+| sink 4 um wide and cascode 16 um wide | 2.28, 1.58 | -5.38 | -, -, +4.35 | C0 loop missed at ss_cold |
+| the same with CN 20 um and 19.5 um | 2.28, 1.58 | -6.50, -7.79 | -5.55 (CN 19.5 um), -5.63, - | the narrow sink lags the driver at the slow corners; overtone at ff_cold 17.9 and 15.8 dB |
+| cascode 16 um wide and an rhigh level resistor | 2.09, 1.58 | -7.58 | -5.09, -5.02, +5.46 | the wide cascode lags the driver at the slow corners |
+| Widlar leg for the driver alone | 1.49, 1.50 | -11.08 | -, -4.53, +10.1 | the pair is not steered fully at hot, so a larger tail gives no larger drive |
+| Widlar leg, wide cascode, rhigh level resistor, coupling capacitor to ground 7 um square | 2.73, 2.35 | -7.50 | | the gain rises at every corner alike |
+| Widlar leg, wide cascode, rhigh level resistor, footers 5 um long | 2.79, 2.40 | -11.35 | -5.14, -4.58, +5.38 | the wide cascode again |
+| Widlar leg, rhigh level resistor, footers 5 um long | 2.87, 2.32 | -8.70 | -4.65, -4.14, +5.29 | hot 1.32 V just over 5 ppm |
+| Widlar leg, rhigh level resistor, footers 4 um long (kept) | | -8.50 | -4.70, -4.42, +4.38 | |
+
+The trial figures at the two hot corners come from `signoff sim` of the project's benches at ff, 85 C, bcs passives; the pulling bench runs its open loop at the unity amplitude. The first row of the table is the circuit before this change, on the same benches. The figures of the kept design below come from the whole `signoff run signoff/figxtal.toml` and from `make crossings`, both with both drawn blocks extracted.
+
+### The kept design
+
+The driver's 10 uA now comes from a Widlar leg in the bias tree: a 48 um device of twelve fingers like the tree's 4 um diode, on the same gate, with 52 squares of rppd under its source. Its current follows the difference of two gate voltages over an rppd resistor. A sizing run of the leg alone (10 uA into the diode, 60 squares) gave 7.8 uA at ss_cold, 10.0 uA at tt and 12.3 uA at ff, 85 C, 1.32 V with bcs passives; in the core 60 squares gave 9.5 uA at tt, and 52 are drawn. The driver's swing, its tail current times an rppd load, so no longer falls where the crystal current would. The driver's level resistor is rhigh (19 squares), whose resistance falls by about a quarter at bcs and by 13% from 27 to 85 C, so xdrv rests at 0.27 V instead of 0.29 V at ff, 85 C, 1.32 V, which leaves the follower and its cascode more drain voltage (the gain from the steering pair's output to xdrv at fs rose from 0.43 to 0.54 there). The squarers' footers and their replica's are 4 um long instead of 10 um, so their current, about 2.5 times as large, pulls qd well below the trip point when hot and the steering pair switches fully. The comparator layout changed only in these three lengths and signs off with zero DRC errors and an LVS match.
+
+| line, signed at fs | tt | ss_cold | ss_hot | ff_cold | ff, 85 C, bcs, 1.32 V | ff, 85 C, bcs, 1.08 V |
+|---|---|---|---|---|---|---|
+| comparator, lead included (deg) | +26.38 | +20.43 | +23.30 | +27.23 | +30.67 | +30.19 |
+| driver (deg) | -4.17 | -5.77 | -4.62 | -4.10 | +1.99 | -0.09 |
+| crystal, C0, pins and loop reactance (deg) | -15.59 | -15.27 | -16.25 | -14.12 | -15.21 | -16.16 |
+| TIA (deg) | -7.95 | -9.29 | -10.16 | -6.19 | -7.93 | -8.47 |
+| sum = phi (deg) | -1.37 | -9.93 | -7.77 | +2.77 | +9.49 | +5.42 |
+| Rtot, dX method (ohm) | 79.5 | 92.1 | 111.5 | 54.9 | 89.6 | 93.3 |
+| unity amplitude at vtia (mV) and crystal current (uA) | 111, 118 | 96, 96 | 92, 90 | 132, 155 | 79, 93 | 71, 85 |
+| signed pulling (ppm) | -0.55 | -4.70 | -4.43 | +0.78 | +4.37 | +2.58 |
+
+The change costs two rows that held before. The closed loop's phase at ff_cold now lies 1.62 degrees from the open loop's phi, against 0.99 before and the 1 degree of phi_agreement. A narrower MOS capacitor from qd into xsns brings it to 1.40 degrees at 56 um (overtone 20.1 dB at ff_cold) and 1.23 degrees at 48 um (8.9 dB), and 5 um footers to 1.45 degrees, so neither the capacitor nor the footers account for most of it. The C0 loop at ff devices, 27 C and wcs passives reads -3.2 dB, against -7.6 dB before: the wcs rhigh raises xdrv to 0.30 V there, which squeezes the follower and its cascode as the hot corner did before. With the level resistor in rppd it reads -5.7 dB, but pulling at ff, 85 C, 1.32 V then reads +7.6 ppm. Both rows are listed. A level that tracks the sink's gate voltage itself, rather than a resistor's corner, is the next step.

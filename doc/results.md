@@ -9,41 +9,41 @@ schematic while any of its blocks is a schematic, although the drawn blocks in i
 
 | row | unit | min | typ | max | runs | view |
 |---|---|---|---|---|---|---|
-| pulling | ppm | 0.212 | 0.212 | 4.773 | 4 | schematic |
-| pulling_spread | ppm | 2.994 | 2.994 | 2.994 | 1 | schematic |
-| tia_phase_margin | deg | 55.93 | 56.3 | 57.04 | 4 | schematic |
-| duty | % | 47.28 | 47.28 | 48.72 | 4 | schematic |
-| duty_mismatch | % | 46.2 |  | 48.32 | 20 | schematic |
-| drive_level | uW | 0.02266 | 0.04396 | 0.09247 | 4 | schematic |
-| supply_power | uW | 567.9 | 567.9 | 567.9 | 1 | schematic |
+| pulling | ppm | 0.5538 | 0.5538 | 4.704 | 4 | schematic |
+| pulling_spread | ppm | 2.418 | 2.418 | 2.418 | 1 | schematic |
+| tia_phase_margin | deg | 56.3 | 56.3 | 57.48 | 4 | schematic |
+| duty | % | 48.59 | 49.06 | 49.78 | 4 | schematic |
+| duty_mismatch | % | 48.23 |  | 50.41 | 20 | schematic |
+| drive_level | uW | 0.02695 | 0.04369 | 0.07144 | 4 | schematic |
+| supply_power | uW | 592.4 | 592.4 | 592.4 | 1 | schematic |
 | oscillates_tt | MHz | 16.06 | 16.06 | 16.06 | 1 | schematic |
 | oscillates | MHz | 16.06 | 16.06 | 16.06 | 4 | schematic |
-| sustains_tt | % | 3.558 | 3.558 | 3.558 | 1 | schematic |
-| sustains | % | 3.106 | 3.558 | 4.674 | 4 | schematic |
-| driver_phase_margin | deg | 67.92 | 70.68 | 72.55 | 4 | schematic |
-| powerup | us | 3.839 | 4.852 | 7.318 | 4 | schematic |
-| pulling_stretch | ppm | 0.212 | 0.212 | 4.773 | 4 | schematic |
-| phase_noise_1k | dBc/Hz | -64.95 | -61.72 | -58.56 | 4 | schematic |
+| sustains_tt | % | 3.837 | 3.837 | 3.837 | 1 | schematic |
+| sustains | % | 3.445 | 3.837 | 3.837 | 4 | schematic |
+| driver_phase_margin | deg | 67.03 | 70.85 | 73.52 | 4 | schematic |
+| powerup | us | 4.227 | 5.287 | 7.406 | 4 | schematic |
+| pulling_stretch | ppm | 0.5538 | 0.5538 | 4.704 | 4 | schematic |
+| phase_noise_1k | dBc/Hz | -63.15 | -60.82 | -58.35 | 4 | schematic |
 | crystal_q | % | 0.01833 | 0.01833 | 0.01833 | 4 | configured |
-| c0_loop | dB | -18.21 | -17.41 | -6.304 | 4 | schematic |
-| phi_agreement | deg | 0.339 | 0.4416 | 0.9852 | 4 | schematic |
-| start_gain |  | 5.789 | 7.341 | 17.39 | 4 | schematic |
-| start_gain_mismatch |  | 6.051 |  | 8.284 | 20 | schematic |
-| start_time | ms | 1.203 | 1.777 | 2.277 | 4 | schematic |
-| tia_headroom | V | 0.2132 | 0.3972 | 0.5261 | 4 | schematic |
-| tia_floor | V | 0.2473 | 0.2874 | 0.3576 | 4 | schematic |
-| tia_symmetry | % | 0.6523 | 0.8358 | 0.9056 | 4 | schematic |
-| overtone_race | dB | 19.69 | 65.51 | 122.7 | 4 | schematic |
-| powerup_spurious | % | 0.3381 | 0.5162 | 1.692 | 4 | schematic |
+| c0_loop | dB | -15.49 | -12.7 | -7.702 | 4 | schematic |
+| phi_agreement | deg | 0.2075 | 0.7121 | 1.623 | 4 | schematic |
+| start_gain |  | 7.916 | 9.689 | 16.39 | 4 | schematic |
+| start_gain_mismatch |  | 8.761 |  | 11.11 | 20 | schematic |
+| start_time | ms | 1.179 | 1.554 | 2.064 | 4 | schematic |
+| tia_headroom | V | 0.2291 | 0.3975 | 0.5345 | 4 | schematic |
+| tia_floor | V | 0.2654 | 0.288 | 0.3863 | 4 | schematic |
+| tia_symmetry | % | 0.4157 | 0.5448 | 0.6328 | 4 | schematic |
+| overtone_race | dB | 32.8 | 61.95 | 106 | 4 | schematic |
+| powerup_spurious | % | 0.4055 | 0.7303 | 1.618 | 4 | schematic |
 
 ## xo_tia
 
 | row | unit | min | typ | max | runs | view |
 |---|---|---|---|---|---|---|
-| tia_phase_margin | deg | 57.24 | 57.48 | 58.21 | 4 | layout |
+| tia_phase_margin | deg | 57.5 | 57.5 | 58.66 | 4 | layout |
 
 ## xo_comp
 
 | row | unit | min | typ | max | runs | view |
 |---|---|---|---|---|---|---|
-| comp_duty | % | 48.08 | 48.08 | 48.77 | 4 | layout |
+| comp_duty | % | 48.39 | 49.93 | 50.18 | 4 | layout |
