@@ -24,7 +24,7 @@ The crystal sits between a low-impedance square-wave drive (xdrv) and a virtual 
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
 | ibias | in | 10 uA reference current sourced into the core |
-| en | in | 1 runs the core, 0 powers every block down with the drive parked low |
+| en | in | 1 runs the core; 0 turns off every bias and parks the drive and qd, qdb low, but the rhigh loads of the comparator's squaring inverters still carry current from vdd to the trip node, which the replica holds high: 29.6 uA at tt and 18.5 to 39.3 uA over the corners, comparator and clock buffer together (comp_tran on the extracted comparator, signoff/xo_comp.toml) |
 | xdrv | analog out | near crystal pin, driver output |
 | xsns | analog in | far crystal pin, TIA input at virtual ground |
 | clk | out | full-swing clock for one sg13g2 standard-cell input, the complement of the comparator output q |
