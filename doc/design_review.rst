@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading it against the specification, working concrete cases by hand at the worst corner, and the revision after the first cut was read again (R12 to R18). R19 and R20 were found on the drawn core. A second reading of the first plan added cases C1 to C3. Each row gives the failing case, its severity, the fix or the reason for none, the run that covers it, and what that run shows today. Today's figures are from one whole ``signoff run signoff/figxtal.toml`` with the TIA and the comparator as their reduced extractions and the other blocks as schematics, from ``signoff run signoff/xo_tia.toml`` and ``signoff run signoff/xo_comp.toml``, and from ``signoff sim`` runs of single benches where a row says so.
+The plan was reviewed before design by reading it against the specification, working concrete cases by hand at the worst corner, and the revision after the first cut was read again (R12 to R18). R19 to R21 were found on the drawn core. A second reading of the first plan added cases C1 to C3. Each row gives the failing case, its severity, the fix or the reason for none, the run that covers it, and what that run shows today. Today's figures are from one whole ``signoff run signoff/figxtal.toml`` with the TIA and the comparator as their reduced extractions and the other blocks as schematics, from ``signoff run signoff/xo_tia.toml`` and ``signoff run signoff/xo_comp.toml``, and from ``signoff sim`` runs of single benches where a row says so.
 
 .. list-table::
    :header-rows: 1
@@ -36,13 +36,13 @@ The plan was reviewed before design by reading it against the specification, wor
      - blocking
      - CN from the inverted xneut, sized so that the residue keeps one sign at every cap corner (0.69 pF against an xneut that swings twice xdrv).
      - c0_loop (row c0_loop), powerup (row powerup_spurious)
-     - CN 20.5 um square, a MOS capacitor from qd into xsns, and a comparator whose gain at rest no longer depends on a footer's drop: c0_loop -12.7 dB at tt and -7.7 (ff_cold) to -15.5 dB over the corners with both drawn blocks extracted (met), but -3.2 dB at the crossing ff devices, 27 C, wcs passives (listed); powerup from rest with a 0.5 uA seed shows the largest line above 40 MHz at 0.73% (tt) and at most 1.6% (ff_cold) of the 16 MHz line (met).
+     - CN 20.5 um square, a MOS capacitor from qd into xsns, and a comparator whose gain at rest no longer depends on a footer's drop: c0_loop -12.8 dB at tt and -7.8 (ff_cold) to -15.6 dB over the corners with both drawn blocks extracted (met); at ff devices, 27 C, wcs passives -6.6 dB at 1.2 V (met) and -3.8 dB at 1.32 V (listed, see R21); powerup from rest with a 0.5 uA seed shows the largest line above 40 MHz at 0.26% (tt) and at most 1.6% (ff_cold) of the 16 MHz line (met).
    * - R5
      - The pulling budget did not close at ss_hot (5.3 to 5.7 ppm).
      - major
      - Budget kept as signed lines; a lead of the TIA's unit devices in the comparator cancels the sum at tt.
      - pulling, row pulling
-     - With both drawn blocks extracted: -0.55 ppm at tt, -4.70, -4.43 and +0.78 ppm at ss_cold, ss_hot and ff_cold, and +4.37 and +2.58 ppm at ff devices, 85 C, bcs passives, 1.32 and 1.08 V (met). The lead comes from seven recorded attempts. The last three made up the lag of the comparator's drawn wiring: two MIM units across the middle of the third stage's degeneration, and six C units instead of eight in each of the first two stages (design notes, Pulling).
+     - With both drawn blocks extracted: -0.55 ppm at tt, -4.70, -4.43 and +0.80 ppm at ss_cold, ss_hot and ff_cold, and +2.63 and +2.23 ppm at ff devices, 85 C, bcs passives, 1.32 and 1.08 V (met). The lead comes from seven recorded attempts. The last three made up the lag of the comparator's drawn wiring: two MIM units across the middle of the third stage's degeneration, and six C units instead of eight in each of the first two stages (design notes, Pulling).
    * - R6
      - Rdrv and Rin from .ac are not the large-signal values.
      - major
@@ -54,13 +54,13 @@ The plan was reviewed before design by reading it against the specification, wor
      - major
      - The oscillator loop is opened at vtia, where the signal is a sine: a source at fs drives the comparator through the TIA's output resistance and a replica comparator loads the TIA; the crystal is Rn with an LC tuned to fs inside C0 and the pins; two amplitudes are interpolated to the unity point; steady figures are interpolated to the equilibrium of three kicked runs; the preset is a step after the operating point.
      - pulling, phi_check (row phi_agreement), steady, unit tests of the phase and unity-point measurements
-     - The open loop at its unity point and the closed loop at its equilibrium agree within 0.21 to 0.89 degrees at tt, ss_cold and ss_hot, but 1.62 degrees at ff_cold (phi_agreement, listed). The closed loop is read from a run kicked at its steady current, because its reactance bends with the current and a line between kicks at 70 and 120 uA was 1.38 degrees off at ss_hot.
+     - The open loop at its unity point and the closed loop at its equilibrium agree within 0.21 to 0.89 degrees at tt, ss_cold and ss_hot, but 1.64 degrees at ff_cold (phi_agreement, listed). The closed loop is read from a run kicked at its steady current, because its reactance bends with the current and a line between kicks at 70 and 120 uA was 1.38 degrees off at ss_hot.
    * - R8
      - Pulling spread taken from magnitudes.
      - major
      - Signed pulling, spread as largest minus smallest.
      - pulling_spread, unit tests of the spread
-     - 2.42 ppm at tt (-1.37 to +1.05 ppm over the nine points) with both drawn blocks extracted, against 2 ppm. Listed after seven recorded attempts on the lead.
+     - 1.58 ppm at tt (-1.36 to +0.23 ppm over the nine points) with both drawn blocks extracted, against 2 ppm (met).
    * - R9
      - Self-biased inverters trip in weak inversion at ss_cold.
      - major
@@ -72,7 +72,7 @@ The plan was reviewed before design by reading it against the specification, wor
      - major
      - k of at least 5 at every corner with the full t90 formula.
      - kloop (rows start_gain, start_gain_mismatch, start_time)
-     - k 9.7 at tt and 7.9 to 16.4 over the corners with both drawn blocks extracted; t90 1.18 to 2.06 ms (met). At ff devices, 85 C, k is 4.3 at 1.08 V, and 3.15 and 2.54 at 1.32 and 1.08 V with bcs passives, where t90 is 2.68 and 3.43 ms (listed).
+     - k 9.7 at tt and 7.9 to 16.4 over the corners with both drawn blocks extracted; t90 1.18 to 2.07 ms (met). At ff devices, 85 C, k is 4.96 at 1.08 V, and 3.89 and 2.66 at 1.32 and 1.08 V with bcs passives, where t90 is 2.75 and 3.40 ms (listed).
    * - R11
      - The phase-noise statement quoted Leeson's formula at 1 Hz.
      - major
@@ -114,7 +114,7 @@ The plan was reviewed before design by reading it against the specification, wor
      - major
      - kloop prints t90_ms from the start-up formula with its own k, small-signal Rtot and limiting current, against a project row of 2.7 ms.
      - kloop (row start_time)
-     - t90 1.18 to 2.06 ms over the corners with both drawn blocks extracted (met); at ff devices, 85 C with bcs passives t90 is 2.68 ms at 1.32 V and 3.43 ms at 1.08 V (listed).
+     - t90 1.18 to 2.07 ms over the corners with both drawn blocks extracted (met); at ff devices, 85 C with bcs passives t90 is 2.75 ms at 1.32 V and 3.40 ms at 1.08 V (listed).
    * - R15
      - A power-up bench through the detector and 1024 cycles would take 13 CPU hours a corner.
      - major
@@ -132,22 +132,28 @@ The plan was reviewed before design by reading it against the specification, wor
      - minor
      - Both halves of the crystal current budgeted.
      - steady (row supply_power)
-     - 592 uW at tt with both halves of the crystal current (met).
+     - 593 uW at tt with both halves of the crystal current (met).
    * - R18
      - Duty at the current floor and at hand-off.
      - minor
      - Crystal current floor of 100 uA; the detector part comes with the control logic.
      - steady (rows duty, duty_mismatch), comp_tran
-     - Steady current 93.7 uA at ss_hot, and 77.2 and 84.5 uA at ff devices, 85 C, bcs passives, under the 100 uA floor; duty 48.6 to 49.8% at the corners, 48.2 to 50.4% over 20 mismatch samples at tt and 46.7 to 49.5% over ten seeds at ff devices, 85 C, bcs passives (met).
+     - Steady current 94.1 uA at ss_hot and 82.4 uA at ff devices, 85 C, bcs passives, 1.08 V, under the 100 uA floor; duty 48.6 to 49.8% at the corners, 48.2 to 50.4% over 20 mismatch samples at tt and 46.7 to 49.5% over ten seeds at ff devices, 85 C, bcs passives (met).
    * - R19
      - From equal seeds the third overtone outgrew the base tone at tt, ff_cold and the cold crossings.
      - blocking
      - MOS capacitor from qd into xsns.
      - overtone (row overtone_race)
-     - 32.8 dB (ff_cold) to 106.0 dB over the corners, 26.6 dB at least over the crossings (met).
+     - 32.6 dB (ff_cold) to 105.7 dB over the corners, 26.6 dB at least over the crossings (met).
    * - R20
      - At ff, 85 C, bcs passives the loop did not limit (+8.8 ppm).
      - blocking
      - Widlar driver bias, rhigh level resistor, stronger squarer footers.
      - crossings: pulling, steady, kloop
-     - +4.4 and +2.6 ppm, duty 46.7% at worst (met); k 3.2 and 2.5 (listed).
+     - +2.6 and +2.2 ppm, duty 46.7% at worst (met); k 3.9 and 2.7 (listed).
+   * - R21
+     - At ff devices, wcs passives, 1.32 V the C0 loop reached +0.4 dB; the core oscillated near 190 MHz from rest.
+     - major
+     - Diode-connected nmos across the driver's level resistor.
+     - crossings: c0_loop, powerup
+     - -3.8 dB, 0.42% above 40 MHz (under unity; -6 dB listed).

@@ -23,12 +23,15 @@ xdio_o_off bias_o en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * level sits one follower vgs above the xdrv high level, which is the replica
 * current times xlevel_r. level carries the whole tail current in either steering
 * state, so it does not move with the inputs. xlevel_r is rhigh, whose resistance
-* falls when hot and at bcs, so xdrv rests lower where the sink's vgs is smallest
-* and the follower and its cascode keep their drain margins there.
+* falls when hot and at bcs. xlevel_d, of the sink's length, takes the current
+* over as rep nears a threshold: about 30% of it at fast devices with wcs rhigh,
+* 6% at tt, none at ss. so xdrv rests lower where the sink's vgs is smallest, and
+* the follower and its cascode keep their drain margins at fast devices.
 xfeed cas bias_p vdd vdd sg13_lv_pmos w=4u l=0.5u
 xcas_r cas level vss rppd w=1u l=45u
 xrep level level rep vss sg13_lv_nmos w=2.6u l=0.2u
 xlevel_r rep vss vss rhigh w=1u l=19u
+xlevel_d rep rep vss vss sg13_lv_nmos w=30u l=0.13u
 xlevel_c level vss cap_cmim w=36u l=36u
 xlevel_off level enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 

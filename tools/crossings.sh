@@ -3,23 +3,23 @@
 set -uo pipefail
 config=crossings/crossings.toml
 benches=(tia_loop comp_tran drv_loop c0_loop kloop overtone)
-corners=(ss_cold_typ_rc ff_hot_low ss_bcs_rc ff_wcs_rc tt_cold_low tt_cold_high ff_cold_low ss_cold_high)
+corners=(ss_cold_typ_rc ff_hot_low ss_bcs_rc ff_wcs_rc ff_wcs_high tt_cold_low tt_cold_high ff_cold_low ss_cold_high)
 # the whole-core rows where the loop gain is lowest, steady with its mismatch samples
 core_benches=(pulling steady kloop)
 core_corners=(ff_hot_high_bcs ff_hot_low_bcs)
+# a start from rest where the c0 loop comes nearest unity
+rest_corners=(ff_wcs_rc ff_wcs_high)
 out=build/crossings
 mkdir -p "$out"
 
+# one line per run, each bench's runs together
 runs() {
-  for bench in "${benches[@]}"; do
-    for corner in "${corners[@]}"; do
-      echo "$bench $corner"
-    done
-  done
-  for bench in "${core_benches[@]}"; do
-    for corner in "${core_corners[@]}"; do
-      echo "$bench $corner"
-    done
+  for bench in tia_loop comp_tran drv_loop c0_loop kloop overtone pulling steady powerup; do
+    case " ${benches[*]} " in *" $bench "*) for corner in "${corners[@]}"; do echo "$bench $corner"; done ;; esac
+    case " ${core_benches[*]} " in *" $bench "*) for corner in "${core_corners[@]}"; do echo "$bench $corner"; done ;; esac
+    if [ "$bench" = powerup ]; then
+      for corner in "${rest_corners[@]}"; do echo "$bench $corner"; done
+    fi
   done
 }
 
@@ -29,9 +29,9 @@ runs | xargs -P 4 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" --out '
   echo "# Crossings"
   echo
   echo "Written by \`make crossings\` (tools/crossings.sh) on $(date -u +%Y-%m-%d). Each block's shortest bench, and the whole-core overtone bench, ran once at each"
-  echo "of the first eight crossings of crossings/crossings.toml, and the pulling, steady and kloop benches at the last two, steady with ten fixed mismatch seeds,"
-  echo "by the command shown, with the TIA and the comparator as their reduced extractions and the other blocks as schematics. Missed rows and failed runs"
-  echo "are kept."
+  echo "of the first nine crossings of crossings/crossings.toml, the pulling, steady and kloop benches at the last two, steady with ten fixed mismatch seeds,"
+  echo "and the powerup bench, a start from rest, at the two crossings with fast devices and wcs passives, by the command shown, with the TIA and the"
+  echo "comparator as their reduced extractions and the other blocks as schematics. Missed rows and failed runs are kept."
   echo
   echo "| corner | process | supply | temperature | resistors and capacitors |"
   echo "|---|---|---|---|---|"
@@ -39,6 +39,7 @@ runs | xargs -P 4 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" --out '
   echo "| ff_hot_low | ff | 1.08 V | 85 C | typical |"
   echo "| ss_bcs_rc | ss | 1.2 V | 27 C | bcs |"
   echo "| ff_wcs_rc | ff | 1.2 V | 27 C | wcs |"
+  echo "| ff_wcs_high | ff | 1.32 V | 27 C | wcs, HBTs wcs |"
   echo "| tt_cold_low | tt | 1.08 V | -40 C | typical |"
   echo "| tt_cold_high | tt | 1.32 V | -40 C | typical |"
   echo "| ff_cold_low | ff | 1.08 V | -40 C | typical |"

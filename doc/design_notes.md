@@ -334,3 +334,47 @@ The driver's 10 uA now comes from a Widlar leg in the bias tree: a 48 um device 
 | signed pulling (ppm) | -0.55 | -4.70 | -4.43 | +0.78 | +4.37 | +2.58 |
 
 The change costs two rows that held before. The closed loop's phase at ff_cold now lies 1.62 degrees from the open loop's phi, against 0.99 before and the 1 degree of phi_agreement. A narrower MOS capacitor from qd into xsns brings it to 1.40 degrees at 56 um (overtone 20.1 dB at ff_cold) and 1.23 degrees at 48 um (8.9 dB), and 5 um footers to 1.45 degrees, so neither the capacitor nor the footers account for most of it. The C0 loop at ff devices, 27 C and wcs passives reads -3.2 dB, against -7.6 dB before: the wcs rhigh raises xdrv to 0.30 V there, which squeezes the follower and its cascode as the hot corner did before. With the level resistor in rppd it reads -5.7 dB, but pulling at ff, 85 C, 1.32 V then reads +7.6 ppm. Both rows are listed. A level that tracks the sink's gate voltage itself, rather than a resistor's corner, is the next step.
+
+## C0 loop at fast devices with wcs passives
+
+| failure | cause | fix |
+|---|---|---|
+| At ff devices with wcs resistors, capacitors and HBTs, 27 C and 1.32 V, the C0 loop read +0.38 dB at its 0 degree crossing near 190 MHz, and the core oscillated there from rest: the powerup bench read a line above 40 MHz of 524% of the 16 MHz line, against 0.32% at 1.2 V. The crossing with these passives had run at 1.2 V only, where the C0 loop read -3.22 dB. | The wcs rhigh level resistor raised xdrv's rest level to 0.333 V, while the fold node, which sits at the sink's gate voltage, was at 0.476 V. That left 0.043 V across the follower's cascode and 0.100 V across the follower. The xdrv side of the driver then lost gain above fs, while the xneut follower, which has no cascode, kept its own, so CN no longer cancelled C0 as sized. | A diode-connected nmos of the sink's length (xlevel_d, 30 um by 0.13 um) across the level resistor. It takes over part of the replica current as rep nears a threshold voltage, so xdrv's rest level follows the devices at the fast corners and not only the resistor's corner. |
+
+### Trials
+
+Each trial ran on a scratch copy of the project by `signoff sim` of the project's own benches, with both drawn blocks as their reduced extractions. The rest levels come from an operating point of the whole core with the crystal at rest. "ff, wcs" is ff devices with wcs resistors, capacitors and HBTs at 27 C.
+
+| xlevel_d width | xdrv rest at tt, ff wcs 1.32 V (V) | cascode drain voltage at ff wcs 1.32 V (V) | C0 loop at ff wcs 1.32 V and 1.2 V (dB) |
+|---|---|---|---|
+| none (previous circuit) | 0.230, 0.333 | 0.043 | +0.38, -3.22 |
+| 1 um | 0.230, 0.323 | 0.048 | |
+| 3 um | 0.230, 0.306 | 0.058 | |
+| 10 um | 0.227, 0.274 | 0.082 | -2.38, -5.46 |
+| 30 um (kept) | 0.216, 0.234 | 0.118 | -3.84, -6.61 |
+| 80 um | 0.197, 0.197 | 0.154 | -4.30, -7.02 |
+
+The 80 um device gains 0.5 dB more at 1.32 V and moves the rest level at tt by 33 mV, so 30 um is kept. At ss devices the diode carries no current, and at tt it carries about 6% of the replica current.
+
+With the kept diode the same scratch runs gave the second column. The first column is the previous circuit: its powerup figure from a scratch run, the others from its whole sign-off run and `make crossings`.
+
+| run | previous circuit | kept circuit |
+|---|---|---|
+| powerup, line above 40 MHz at ff wcs 1.32 V | 524% | 0.42% |
+| pulling at tt, ss_cold, ss_hot, ff_cold (ppm) | -0.55, -4.70, -4.43, +0.78 | -0.55, -4.70, -4.43, +0.80 |
+| pulling at ff devices, 85 C, bcs passives, 1.32 and 1.08 V (ppm) | +4.37, +2.58 | +2.63, +2.23 |
+| kloop k and t90 there | 3.15 and 2.68 ms, 2.54 and 3.43 ms | 3.89 and 2.75 ms, 2.66 and 3.40 ms |
+| pulling_spread at tt (ppm) | 2.42 | 1.58 |
+| overtone at ff_cold (dB) | 32.8 | 32.6 |
+
+The C0 loop of the kept circuit at ff devices with wcs passives, over the supply and temperature range (c0_loop, scratch runs):
+
+| supply | -40 C | 27 C | 85 C |
+|---|---|---|---|
+| 1.08 V | -8.23 dB | -10.46 dB | -8.50 dB |
+| 1.2 V | -7.79 dB | -6.61 dB | -6.17 dB |
+| 1.32 V | -5.91 dB | -3.84 dB | -4.63 dB |
+
+The loop stays under unity over the whole range, but at 1.32 V it misses the 6 dB margin of the C0 loop row; that row is listed at the crossing ff_wcs_high. The rest of the gain there comes with the supply, which adds about 2.8 dB from 1.2 to 1.32 V at 27 C.
+
+In the whole `signoff run signoff/figxtal.toml` of the kept circuit, with both drawn blocks extracted, the pulling spread at tt is 1.58 ppm (-1.36 ppm at 1.08 V and -40 C to +0.23 ppm at 1.32 V and 85 C, where it read +1.05 ppm), so the row meets, and phi_agreement at ff_cold reads 1.64 degrees (1.62 before). `make crossings` gives -3.84 dB for the C0 loop and 0.42% above 40 MHz for powerup at the crossing ff_wcs_high, -6.61 dB and 0.43% at ff_wcs_rc, and k 4.96 at ff devices, 85 C, 1.08 V with typical passives (4.31 before).
