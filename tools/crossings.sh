@@ -12,15 +12,13 @@ rest_corners=(ff_wcs_rc ff_wcs_high)
 out=build/crossings
 mkdir -p "$out"
 
-# one line per run, each bench's runs together
+# one line per run, each bench's runs together in the order of first mention
 runs() {
-  for bench in tia_loop comp_tran drv_loop c0_loop kloop overtone pulling steady powerup; do
-    case " ${benches[*]} " in *" $bench "*) for corner in "${corners[@]}"; do echo "$bench $corner"; done ;; esac
-    case " ${core_benches[*]} " in *" $bench "*) for corner in "${core_corners[@]}"; do echo "$bench $corner"; done ;; esac
-    if [ "$bench" = powerup ]; then
-      for corner in "${rest_corners[@]}"; do echo "$bench $corner"; done
-    fi
-  done
+  {
+    for bench in "${benches[@]}"; do for corner in "${corners[@]}"; do echo "$bench $corner"; done; done
+    for bench in "${core_benches[@]}"; do for corner in "${core_corners[@]}"; do echo "$bench $corner"; done; done
+    for corner in "${rest_corners[@]}"; do echo "powerup $corner"; done
+  } | awk '!($1 in seen) { seen[$1]; order[++n] = $1 } { lines[$1] = lines[$1] $0 "\n" } END { for (i = 1; i <= n; i++) printf "%s", lines[order[i]] }'
 }
 
 runs | xargs -P 4 -n 2 sh -c 'signoff sim '"$config"' "$0" --corner "$1" --out '"$out"'/"$0.$1" > '"$out"'/"$0.$1.log" 2>&1; echo $? > '"$out"'/"$0.$1.rc"'
