@@ -5,7 +5,7 @@ CONFIG := signoff/figxtal.toml
 CORNER ?= tt
 BENCH ?= osc
 
-.PHONY: deps build layout test run sim signoff results crossings clean
+.PHONY: deps build layout drc test run sim signoff results crossings clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,6 +27,10 @@ build/layout/%.spice: build/layout/%.gds tools/reduce_extraction.py
 	printf 'include = "signoff/%s.limits.toml"\n[library]\ncells = ["%s"]\nschematic = "ip/{cell}.sp"\nlayout = "build/layout/{cell}.gds"\n' $* $* > build/layout/$*.extract.toml
 	signoff extract build/layout/$*.extract.toml $*
 	$(PYTHON) tools/reduce_extraction.py build/extracted/$*.spice $@
+
+# the kit's wide-line space rules, which the sign-off's drc does not report
+drc: deps layout
+	$(PYTHON) tools/wide_space.py $(LAYOUTS:%=build/layout/%.gds)
 
 test: deps
 	$(PYTHON) -m pytest -q tests

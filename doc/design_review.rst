@@ -24,13 +24,13 @@ The plan was reviewed before design by reading it against the specification, wor
      - blocking
      - Class-AB push-pull output with local feedback from a common-gate input, so no follower gate has to rise towards the supply.
      - steady (rows tia_headroom, tia_symmetry), tia_swing
-     - Supply less the gain node at the positive peak 0.23 V (ss_cold) to 0.53 V, peaks within 0.63% (steady). Met. The drain-source margin over vdsat (tia_margin) was 0.082 to 0.097 V at the ss corners on the schematic and is listed, because the extracted TIA keeps no device names.
+     - Supply less the gain node at the positive peak 0.23 V (ss_cold) to 0.53 V, peaks within 0.64% (steady). Met. The drain-source margin over vdsat (tia_margin) was 0.082 to 0.097 V at the ss corners on the schematic and is listed, because the extracted TIA keeps no device names.
    * - R3
      - A 20 uA follower driver has about 10 + j200 ohm output impedance, 50 ppm of pulling.
      - blocking
      - Cascoded flipped followers with class-AB push devices from a quiet level reference, 125 uA at tt, and an RC snubber for the local loop's margin.
      - drv_loop (row driver_phase_margin)
-     - Zout 7.4 + j6.7 ohm at tt with the real comparator at the driver's inputs (drv_loop on the top level), local margins 67.0 to 73.5 (xdrv) and 53.2 to 65.6 degrees (xneut) over the corners (met). Im(Zout) misses its +/-2 ohm share and Re(Zout) its 10 ohm at ss_hot (see the design notes).
+     - Zout 6.9 + j6.6 ohm at tt with the real comparator at the driver's inputs (drv_loop on the top level), local margins 66.9 to 73.3 (xdrv) and 53.2 to 65.3 degrees (xneut) over the corners (met). Im(Zout) misses its +/-2 ohm share and Re(Zout) its 10 ohm at ss_hot (see the design notes).
    * - R4
      - The C0 loop oscillates near 200 MHz from rest when the comparator is fast.
      - blocking
@@ -42,13 +42,13 @@ The plan was reviewed before design by reading it against the specification, wor
      - major
      - Budget kept as signed lines; a lead of the TIA's unit devices in the comparator cancels the sum at tt.
      - pulling, row pulling
-     - With both drawn blocks extracted: -0.55 ppm at tt, -4.70, -4.43 and +0.80 ppm at ss_cold, ss_hot and ff_cold, and +2.63 and +2.23 ppm at ff devices, 85 C, bcs passives, 1.32 and 1.08 V (met). The lead comes from seven recorded attempts. The last three made up the lag of the comparator's drawn wiring: two MIM units across the middle of the third stage's degeneration, and six C units instead of eight in each of the first two stages (design notes, Pulling).
+     - With both drawn blocks extracted: -0.53 ppm at tt, -4.68, -4.40 and +0.81 ppm at ss_cold, ss_hot and ff_cold, and +2.65 and +2.26 ppm at ff devices, 85 C, bcs passives, 1.32 and 1.08 V (met). The lead comes from seven recorded attempts. The last three made up the lag of the comparator's drawn wiring: two MIM units across the middle of the third stage's degeneration, and six C units instead of eight in each of the first two stages (design notes, Pulling).
    * - R6
      - Rdrv and Rin from .ac are not the large-signal values.
      - major
      - Rtot from the phase change of a 3.43 ohm series reactance in the open-loop transient at the unity point.
      - pulling, kloop
-     - Rtot 79.5 ohm at tt from the dX method against 71.6 ohm small-signal in kloop; 54.9 to 111.5 ohm over the corners, outside the 55 to 80 ohm window at ss_hot and at the floor at ff_cold.
+     - Rtot 79.0 ohm at tt from the dX method against 71.1 ohm small-signal in kloop; 54.7 to 111.2 ohm over the corners, outside the 55 to 80 ohm window at ss_hot and at the floor at ff_cold.
    * - R7
      - Benches on unreal waveforms: DC through Rn, steep edges at the comparator, power read before steady state, uic skipping the operating point.
      - major
@@ -60,7 +60,7 @@ The plan was reviewed before design by reading it against the specification, wor
      - major
      - Signed pulling, spread as largest minus smallest.
      - pulling_spread, unit tests of the spread
-     - 1.58 ppm at tt (-1.36 to +0.23 ppm over the nine points) with both drawn blocks extracted, against 2 ppm (met).
+     - 1.58 ppm at tt (-1.34 to +0.24 ppm over the nine points) with both drawn blocks extracted, against 2 ppm (met).
    * - R9
      - Self-biased inverters trip in weak inversion at ss_cold.
      - major
@@ -72,13 +72,13 @@ The plan was reviewed before design by reading it against the specification, wor
      - major
      - k of at least 5 at every corner with the full t90 formula.
      - kloop (rows start_gain, start_gain_mismatch, start_time)
-     - k 9.7 at tt and 7.9 to 16.4 over the corners with both drawn blocks extracted; t90 1.18 to 2.07 ms (met). At ff devices, 85 C, k is 4.96 at 1.08 V, and 3.89 and 2.66 at 1.32 and 1.08 V with bcs passives, where t90 is 2.75 and 3.40 ms (listed).
+     - k 9.7 at tt and 8.0 to 16.4 over the corners with both drawn blocks extracted; t90 1.18 to 2.07 ms (met). At ff devices, 85 C, k is 4.96 at 1.08 V, and 3.90 and 2.66 at 1.32 and 1.08 V with bcs passives, where t90 is 2.75 and 3.40 ms (listed).
    * - R11
      - The phase-noise statement quoted Leeson's formula at 1 Hz.
      - major
      - Statement corrected, row judged on the .noise estimate.
      - phase_noise, unit tests of the Leeson helper
-     - -60.8 dBc/Hz at tt with both drawn blocks extracted, an estimate; the bias noise of the driver and comparator dominates. Stretch row, not met.
+     - -60.9 dBc/Hz at tt with both drawn blocks extracted, an estimate; the bias noise of the driver and comparator dominates. Stretch row, not met.
    * - C1
      - A comparator offset can hold the driver at one limit at rest, and no row would show it.
      - major
@@ -102,7 +102,7 @@ The plan was reviewed before design by reading it against the specification, wor
      - blocking
      - vtia's rest level comes from the common-gate input's gate bias (a replica stack fed from ib), at least 0.36 V, with both peaks checked.
      - steady (rows tia_floor, tia_symmetry), tia_swing
-     - vtia rests at 0.40 V at tt (tia_swing, whole core in closed loop); the low peak in closed loop is 0.27 V (ff_cold) to 0.39 V, and the peaks agree within 0.63% at every corner (met).
+     - vtia rests at 0.40 V at tt (tia_swing, whole core in closed loop); the low peak in closed loop is 0.27 V (ff_cold) to 0.39 V, and the peaks agree within 0.64% at every corner (met).
    * - R13
      - The corner column of the pulling budget did not add up linearly.
      - major
@@ -138,19 +138,19 @@ The plan was reviewed before design by reading it against the specification, wor
      - minor
      - Crystal current floor of 100 uA; the detector part comes with the control logic.
      - steady (rows duty, duty_mismatch), comp_tran
-     - Steady current 94.1 uA at ss_hot and 82.4 uA at ff devices, 85 C, bcs passives, 1.08 V, under the 100 uA floor; duty 48.6 to 49.8% at the corners, 48.2 to 50.4% over 20 mismatch samples at tt and 46.7 to 49.5% over ten seeds at ff devices, 85 C, bcs passives (met).
+     - Steady current 94.0 uA at ss_hot and 82.3 uA at ff devices, 85 C, bcs passives, 1.08 V, under the 100 uA floor; duty 48.6 to 49.8% at the corners, 48.1 to 50.4% over 20 mismatch samples at tt and 46.7 to 49.4% over ten seeds at ff devices, 85 C, bcs passives (met).
    * - R19
      - From equal seeds the third overtone outgrew the base tone at tt, ff_cold and the cold crossings.
      - blocking
      - MOS capacitor from qd into xsns.
      - overtone (row overtone_race)
-     - 32.6 dB (ff_cold) to 105.7 dB over the corners, 26.6 dB at least over the crossings (met).
+     - 32.2 dB (ff_cold) to 105.5 dB over the corners, 26.1 dB at least over the crossings (met).
    * - R20
      - At ff, 85 C, bcs passives the loop did not limit (+8.8 ppm).
      - blocking
      - Widlar driver bias, rhigh level resistor, stronger squarer footers.
      - crossings: pulling, steady, kloop
-     - +2.6 and +2.2 ppm, duty 46.7% at worst (met); k 3.9 and 2.7 (listed).
+     - +2.6 and +2.3 ppm, duty 46.7% at worst (met); k 3.9 and 2.7 (listed).
    * - R21
      - At ff devices, wcs passives, 1.32 V the C0 loop reached +0.4 dB; the core oscillated near 190 MHz from rest.
      - major

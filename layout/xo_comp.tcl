@@ -199,7 +199,10 @@ foreach {name w l top bottom} $capacitors { set capacitor($name) [list $w $l $to
 foreach {name generator w l first second} $long { set resistor($name) [list $generator $w $l $first $second] }
 
 # transistor row of mixed types, a bulk rail segment for each run of one type
-# a change of type leaves 2 um more, because the rail's riser sits beside the segment's first device
+# a change of type leaves 2 um more for the rails' risers: an n rail's sits before its first device,
+# a p rail's runs on past its last one, clear of that device's gate riser
+proc rail_end {type x} { return [expr {$type eq "sg13_lv_pmos" ? $x - 0.7 : $x - 3}] }
+
 proc place_mixed {names} {
     global device mos fine ringless narrow
     set x 0
@@ -210,7 +213,7 @@ proc place_mixed {names} {
         lassign $device($name) type w l nf drain gate source
         if {$type ne $previous} {
             if {$previous ne {}} {
-                lappend bulk $previous $start [expr {$x - 3}]
+                lappend bulk $previous $start [rail_end $previous $x]
                 set x [expr {$x + 2}]
             }
             set start [expr {$x - 2.5}]
@@ -230,7 +233,7 @@ proc place_mixed {names} {
         set top [expr {max($top, $y2)}]
         set x [expr {$x2 + 3}]
     }
-    lappend bulk $previous $start [expr {$x - 3}]
+    lappend bulk $previous $start [rail_end $previous $x]
     return [list $top $bulk]
 }
 

@@ -112,20 +112,20 @@ Wiring capacitance per net, summed from the extracted netlist (signoff's netlist
 
 | net | first drawing (fF) | this drawing (fF) | target (fF) |
 |---|---|---|---|
-| qd, qdb | 207, 209 | 12.8, 13.3 | at most 30 |
-| output inverter gates (xsqd_g, xsqdb_g) | 151, 154 | 19.9, 21.3 | at most 20 |
+| qd, qdb | 207, 209 | 12.1, 12.6 | at most 30 |
+| output inverter gates (xsqd_g, xsqdb_g) | 151, 154 | 20.2, 21.6 | at most 20 |
 | d1n, d1p | 37.0, 36.1 | 18.1, 17.0 | at most 20 |
 | d2p, d2n | 46.0, 45.3 | 24.1, 25.8 | at most 20 |
-| d3n, d3p | 76.3, 89.8 | 17.6, 18.2 | at most 20 |
-| s1p, s1n | 137, 131 | 72.5, 78.4 | as small as the lead banks allow |
-| s2p, s2n | 141, 142 | 72.9, 78.5 | as small as the lead banks allow |
-| s3p, s3n | 68.5, 65.5 | 20.1, 20.1 | |
-| inp, inn | 79.4, 80.7 | 39.1, 33.3 | |
-| qa, q | 50.2, 38.7 | 7.1, 5.6 | |
-| vq, vqa | 34.9, 24.5 | 21.6, 15.1 | |
-| footer nodes (xsqd_v, xsqdb_v) | 101, 102 | 35.4, 25.1 | |
+| d3n, d3p | 76.3, 89.8 | 18.2, 18.8 | at most 20 |
+| s1p, s1n | 137, 131 | 61.5, 65.5 | as small as the lead banks allow |
+| s2p, s2n | 141, 142 | 62.5, 66.4 | as small as the lead banks allow |
+| s3p, s3n | 68.5, 65.5 | 22.6, 22.1 | |
+| inp, inn | 79.4, 80.7 | 37.1, 31.4 | |
+| qa, q | 50.2, 38.7 | 6.9, 5.6 | |
+| vq, vqa | 34.9, 24.5 | 22.3, 15.9 | |
+| footer nodes (xsqd_v, xsqdb_v) | 101, 102 | 29.2, 23.3 | |
 
-The pairs of the signal path are within 10% of each other. Three pairs are not, for reasons the layout cannot remove. The MIM bottom plate alone puts 4.7 fF on its net and the top plate 2.5 fF, and the schematic gives inp the bottom plate of cin but inn the top plate of cref (inp 39.1 against inn 33.3 fF, both next to 1 pF). The footer of qd shares its side of the row with the clock path, so its node runs 10 fF longer than that of qdb, next to 0.6 pF of bypass capacitor. Each output inverter gate carries one bottom plate of its coupling capacitor, and the gate of qdb ends 1.3 fF over its target. The stage-2 outputs miss their target by about 5 fF, because each lane passes both bands' resistor rows and the third band's transistor row on its way to the third pair. The three pairs of floating nets of 12 to 50 fF in the netlist are the nSD marks over the rhigh bodies.
+The pairs of the signal path are within 10% of each other. Three pairs are not, for reasons the layout cannot remove. The MIM bottom plate alone puts 4.7 fF on its net and the top plate 2.5 fF, and the schematic gives inp the bottom plate of cin but inn the top plate of cref (inp 37.1 against inn 31.4 fF, both next to 1 pF). The footer of qd shares its side of the row with the clock path, so its node carries 6 fF more than that of qdb, next to 0.6 pF of bypass capacitor. Each output inverter gate carries one bottom plate of its coupling capacitor, and the gates of qd and qdb end 0.2 and 1.6 fF over their target. The stage-2 outputs miss their target by about 5 fF, because each lane passes both bands' resistor rows and the third band's transistor row on its way to the third pair. The three pairs of floating nets of 12 to 50 fF in the netlist are the nSD marks over the rhigh bodies.
 
 | failure | cause | fix |
 |---|---|---|
@@ -142,6 +142,7 @@ The pairs of the signal path are within 10% of each other. Three pairs are not, 
 | V1.c1 on the gate via of every narrow multi-finger device. | Without the generator's gate vias the gate strap is 0.16 um high, narrower than the via, so no side of the via had 0.05 um of metal1. | The via's metal1 pad is widened to 0.36 um along the strap. |
 | Every narrow NMOS with eight fingers came out with 0.3 um fingers. | Tcl divided the integer width by the finger count (4 / 8 = 0) and the generator took its minimum. | The finger width is computed in floating point. |
 | vdd and vss shorted once NMOS and PMOS devices shared a row. | The rail riser of an NMOS run sits 0.5 um inside the run, on top of the source stack of a PMOS just before it. | 2 um more space at every change of device type. |
+| M3.e at the 1 um clock-path PMOS (qap) and its mirrored dummy (qadp): the vdd riser ran 0.225 um from the gate riser over 3.4 um, against 0.24 um beside a line wider than 0.39 um. The sign-off's DRC did not report it; tools/wide_space.py marks both places. | The rail of a PMOS run ended at its last device and its riser stood 0.5 um inside it, over the device; on a single-finger PMOS the gate riser is at the device's centre, 0.725 um away. | The PMOS rail runs on 2.3 um past its last device, so its riser stands beside it, in the room left at each change of device type. `make drc` checks the wide-line space rules in CI. In the whole sign-off afterwards, with both drawn blocks extracted, pulling moved by at most 0.03 ppm at the four corners and the overtone margin at ff_cold from 32.6 to 32.2 dB; comp_duty stayed at 48.4 to 50.2%. |
 | Every lead string was shorted to vss. | The metal1 straps between unit heads crossed the substrate guard ring of every rppd unit. | Straps on metal2. |
 | On the first drawing comp_tran read a clock duty of 56.6 to 65.3% over the corners (60.5% at tt), a gain at fs of 17 to 29 and a delay of 2.6 to 4.7 ns, against 49.7 to 50.1% on the schematic. With it in the core, kloop read k of 3.89 and t90 of 2.82 ms at tt. | The cell was one row 1.1 mm wide, and every net ran a metal4 track from its leftmost to its rightmost terminal, so the high-impedance stage outputs carried 36 to 209 fF. The extracted netlist without its wiring capacitors gives 49.9% and a gain of 45.9 at tt, so the devices are not the cause. | Three bands by signal flow with local tracks, as above, and the clock path fix below. comp_tran now reads 50.0 to 50.3% over the corners, a gain of 42.1 and a delay of -3.76 ns at tt. With it in the core, kloop reads k of 9.4 and t90 of 1.68 ms at tt (7.2 to 22.7 and 1.23 to 2.23 ms over the corners), and c0_loop -10.1 to -21.5 dB. |
 | With qd and qdb cut to 22 fF the duty still read 56.3% at tt. | The clock path's first inverter output (qa, a 0.5 um NMOS on a footer) ran 170 um across the footers and tails and carried 40 fF, which skews its rise against its fall. The same netlist without the capacitors of qa, q, vqa and vq gives 49.7%, without those of the output inverters 56.1%. | The clock path sits beside the output inverter, and qa and q run on their own tracks outside the channel (under 10 fF each). |
@@ -367,13 +368,13 @@ With the kept diode the same scratch runs gave the second column. The first colu
 | pulling_spread at tt (ppm) | 2.42 | 1.58 |
 | overtone at ff_cold (dB) | 32.8 | 32.6 |
 
-The C0 loop of the kept circuit at ff devices with wcs passives, over the supply and temperature range (c0_loop, scratch runs):
+The C0 loop of the kept circuit at ff devices with wcs passives, over the supply and temperature range (c0_loop, scratch runs on the present comparator drawing, with its PMOS rail risers beside the runs; 1.2 V at 27 C and 1.32 V at 27 C are the crossings ff_wcs_rc and ff_wcs_high of `make crossings`):
 
 | supply | -40 C | 27 C | 85 C |
 |---|---|---|---|
-| 1.08 V | -8.23 dB | -10.46 dB | -8.50 dB |
-| 1.2 V | -7.79 dB | -6.61 dB | -6.17 dB |
-| 1.32 V | -5.91 dB | -3.84 dB | -4.63 dB |
+| 1.08 V | -8.22 dB | -10.45 dB | -8.47 dB |
+| 1.2 V | -7.77 dB | -6.59 dB | -6.14 dB |
+| 1.32 V | -5.91 dB | -3.81 dB | -4.61 dB |
 
 The loop stays under unity over the whole range, but at 1.32 V it misses the 6 dB margin of the C0 loop row; that row is listed at the crossing ff_wcs_high. The rest of the gain there comes with the supply, which adds about 2.8 dB from 1.2 to 1.32 V at 27 C.
 

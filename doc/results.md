@@ -9,32 +9,32 @@ schematic while any of its blocks is a schematic, although the drawn blocks in i
 
 | row | unit | min | typ | max | runs | view |
 |---|---|---|---|---|---|---|
-| pulling | ppm | 0.5462 | 0.5462 | 4.697 | 4 | schematic |
-| pulling_spread | ppm | 1.584 | 1.584 | 1.584 | 1 | schematic |
+| pulling | ppm | 0.5315 | 0.5315 | 4.675 | 4 | schematic |
+| pulling_spread | ppm | 1.583 | 1.583 | 1.583 | 1 | schematic |
 | tia_phase_margin | deg | 56.31 | 56.31 | 57.48 | 4 | schematic |
-| duty | % | 48.59 | 49.07 | 49.78 | 4 | schematic |
-| duty_mismatch | % | 48.17 |  | 50.39 | 20 | schematic |
-| drive_level | uW | 0.02716 | 0.0442 | 0.07181 | 4 | schematic |
+| duty | % | 48.59 | 49.08 | 49.78 | 4 | schematic |
+| duty_mismatch | % | 48.14 |  | 50.41 | 20 | schematic |
+| drive_level | uW | 0.02715 | 0.04419 | 0.07178 | 4 | schematic |
 | supply_power | uW | 593.2 | 593.2 | 593.2 | 1 | schematic |
 | oscillates_tt | MHz | 16.06 | 16.06 | 16.06 | 1 | schematic |
 | oscillates | MHz | 16.06 | 16.06 | 16.06 | 4 | schematic |
-| sustains_tt | % | 3.832 | 3.832 | 3.832 | 1 | schematic |
-| sustains | % | 3.444 | 3.832 | 3.832 | 4 | schematic |
+| sustains_tt | % | 3.83 | 3.83 | 3.83 | 1 | schematic |
+| sustains | % | 3.443 | 3.83 | 3.83 | 4 | schematic |
 | driver_phase_margin | deg | 66.88 | 70.52 | 73.33 | 4 | schematic |
 | powerup | us | 4.228 | 5.291 | 7.406 | 4 | schematic |
-| pulling_stretch | ppm | 0.5462 | 0.5462 | 4.697 | 4 | schematic |
-| phase_noise_1k | dBc/Hz | -63.29 | -60.94 | -58.39 | 4 | schematic |
+| pulling_stretch | ppm | 0.5315 | 0.5315 | 4.675 | 4 | schematic |
+| phase_noise_1k | dBc/Hz | -63.29 | -60.94 | -58.38 | 4 | schematic |
 | crystal_q | % | 0.01833 | 0.01833 | 0.01833 | 4 | configured |
-| c0_loop | dB | -15.59 | -12.84 | -7.771 | 4 | schematic |
-| phi_agreement | deg | 0.2145 | 0.7014 | 1.637 | 4 | schematic |
-| start_gain |  | 7.945 | 9.739 | 16.39 | 4 | schematic |
-| start_gain_mismatch |  | 8.929 |  | 11.05 | 20 | schematic |
-| start_time | ms | 1.178 | 1.561 | 2.07 | 4 | schematic |
+| c0_loop | dB | -15.58 | -12.82 | -7.763 | 4 | schematic |
+| phi_agreement | deg | 0.2112 | 0.7039 | 1.636 | 4 | schematic |
+| start_gain |  | 7.954 | 9.749 | 16.41 | 4 | schematic |
+| start_gain_mismatch |  | 8.938 |  | 11.06 | 20 | schematic |
+| start_time | ms | 1.178 | 1.561 | 2.069 | 4 | schematic |
 | tia_headroom | V | 0.2291 | 0.3972 | 0.5343 | 4 | schematic |
 | tia_floor | V | 0.265 | 0.2873 | 0.3863 | 4 | schematic |
-| tia_symmetry | % | 0.4244 | 0.5637 | 0.6383 | 4 | schematic |
-| overtone_race | dB | 32.64 | 61.33 | 105.7 | 4 | schematic |
-| powerup_spurious | % | 0.2644 | 0.2644 | 1.588 | 4 | schematic |
+| tia_symmetry | % | 0.4176 | 0.5684 | 0.6393 | 4 | schematic |
+| overtone_race | dB | 32.22 | 60.97 | 105.5 | 4 | schematic |
+| powerup_spurious | % | 0.2649 | 0.2649 | 1.59 | 4 | schematic |
 
 ## xo_tia
 
@@ -46,4 +46,4 @@ schematic while any of its blocks is a schematic, although the drawn blocks in i
 
 | row | unit | min | typ | max | runs | view |
 |---|---|---|---|---|---|---|
-| comp_duty | % | 48.39 | 49.93 | 50.18 | 4 | layout |
+| comp_duty | % | 48.41 | 49.93 | 50.18 | 4 | layout |
